@@ -1,0 +1,47 @@
+.subckt rectifier rfp rfn vstore v1 gnd
+
+* stage-0 bias: gate nodes g0a and g0b sit about vd/2 below ground under rf
+xcb0a g0a rfp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0b g0b rfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 5/0.35: only the stage-1 gate leakage to hold, normal vt so it cannot beat the pull-ups at rest
+xmc0a g0a g0b gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc0b g0b g0a gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.42/4 pull-ups park the stage-1 gates at v1 with rf off, so the stack does not conduct
+xmu0a v1 gnd g0a v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmu0b v1 gnd g0b v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* stage 1, gnd to v1
+* 2 pf couplers: 58 fc a cycle at 52 ua gives 30 mv droop
+xc1a a1 rfp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc1b b1 rfn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 16 um: vgs is only vd at the crest
+xmn1a a1 b1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.0 as=4.32 pd=18 ps=26.16
+xmn1b b1 a1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.0 as=4.32 pd=18 ps=26.16
+* 40/0.2: stage 1 limits at ss_cold; 0.2 um cuts reverse leakage, raising open-circuit vstore at ff_hot
+xmp1a a1 g0b v1 v1 sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=10 as=10.8 pd=42 ps=62.16
+xmp1b b1 g0a v1 v1 sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=10 as=10.8 pd=42 ps=62.16
+
+* stage 2, v1 to vstore, pmos gates from stage 1
+xc2a a2 rfp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc2b b2 rfn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 20 um: source at v1 over a grounded body, so vt is raised
+xmn2a a2 b2 v1 gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.0 as=5.4 pd=22 ps=32.16
+xmn2b b2 a2 v1 gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.0 as=5.4 pd=22 ps=32.16
+* 30/0.2: peak vsg is vstore/2 + vd; wider or shorter leaks backwards at ff_hot
+xmp2a a2 b1 vstore vstore sky130_fd_pr__pfet_01v8 w=30 l=0.2 nf=4 ad=7.5 as=8.1 pd=32 ps=47.16
+xmp2b b2 a1 vstore vstore sky130_fd_pr__pfet_01v8 w=30 l=0.2 nf=4 ad=7.5 as=8.1 pd=32 ps=47.16
+
+* decoupling, v1 kept small because it re-biases with vstore
+xcv1 v1 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcst vstore gnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* estimated wire loads until drawn
+cw_a1 a1 gnd 10f
+cw_b1 b1 gnd 10f
+cw_a2 a2 gnd 10f
+cw_b2 b2 gnd 10f
+cw_g0a g0a gnd 5f
+cw_g0b g0b gnd 5f
+cw_rfp rfp gnd 30f
+cw_rfn rfn gnd 30f
+.ends

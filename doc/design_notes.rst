@@ -1,0 +1,16 @@
+Design notes
+============
+
+Each entry records a design failure met during the work, its cause and the fix. Figures come from ngspice on the schematic with estimated wire loads unless an entry says otherwise.
+
+Rectifier
+---------
+
+Stage 2 starved at ss_cold
+   The first cut had 10 um NMOS in both stages. A schematic run at ss -40 C (plain ngspice, ideal differential drive searched to -10 dBm delivered, 11 kOhm) gave 40% with V1 at 0.53 V of 0.66 V, so stage 2 delivered only 0.13 V. Its NMOS sources sit at V1 over a grounded body, and the body effect raises their threshold at the cold slow corner. Widening the stage-2 NMOS to 20 um raised ss_cold to 47% at the same power. This run was made before the sizes settled, as the review asked.
+
+RF-off leakage of the statically biased stack
+   With RF off and VSTORE forced, the first cut drew 5.9 uA at 0.9 V, 240 uA at 1.45 V and 720 uA at 1.8 V at ff_hot (plain ngspice transient). The stage-0 clamp held the stage-1 PMOS gates at ground, so both stages stayed biased on by the static compensation, and the stack conducted from VSTORE to ground. Two long pull-ups (pfet_01v8, 0.42/4) now park the stage-0 nodes at V1 when there is no carrier, and the clamp is a normal-threshold pfet_01v8 in a well tied to V1, so it cannot beat the pull-ups at rest and its junction never forward-biases. The RF-off current fell to 57 nA at 0.9 V and 0.42 uA at 1.8 V at ff_hot. Efficiency at ss_cold fell by about 3 points because the clamp is weaker.
+
+Open-circuit voltage too close to the trip
+   With 0.15 um PMOS the no-load VSTORE at -10 dBm available settled at 1.34 V at tt and 1.14 V at ff_hot, within 90 mV of the planned rising trips, because reverse conduction of the statically biased PMOS grows with VSTORE. A pgtime run would then have depended on the last tens of millivolts of a slow exponential. The PMOS length was raised to 0.2 um, which lifted the open-circuit VSTORE to 1.46 V at tt, 1.60 V at ss_cold and 1.32 V at ff_hot for 2 to 4 points of efficiency.

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and worked from the requirements and the plan alone. Each finding below is a concrete failing case. The plan was changed for every one, no requirement was eased, and the last column names the testbench or run that now covers the case. A second reading of the plan added the cases C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - At ss_cold, -10 dBm delivered into 11 kOhm, crest conduction bounds the efficiency by RL/(8 Rin). An input resistance above 4.6 kOhm fails 30% on conduction alone, and a stage-1 PMOS with only VSTORE/4 of static bias lacks gate drive.
+     - Input resistance set to 2.2 to 3.4 kOhm by the efficiency. A stage-0 bias network inside the rectifier biases the stage-1 PMOS gates about Vd/2 below ground. Stage 2 was sized first at ss_cold.
+     - pce at ss_cold on the schematic before the sizes settled (design notes); efficiency and vrect rows at every corner
+   * - R2
+     - high
+     - pgtime at ss_cold. The couplers and the V1 decoupling re-bias as VSTORE rises, and the network passes only part of the available power, so the charging current near the 1.43 V trip can be too small.
+     - Effective capacitance budgeted, V1 decoupling kept at 0.4 pF. pgtime reports the last PG rise, so a chattering PG cannot pass.
+     - pg_rise_time at every corner
+   * - R3
+     - high
+     - At -7 dBm available and no load the open-circuit output exceeds 1.8 V, and at 0 dBm it would approach 5 V.
+     - Shunt limiter on VSTORE, at most 50 nA below 1.5 V, loop shown stable by an RF step.
+     - limit testbench, project row vstore_peak at every corner
+   * - R4
+     - high
+     - Below about 0.6 V of VSTORE, PG and PGB are undefined, so a floating PG can half-turn the load switch and PGT keeps its power-up state.
+     - The detector holds PG low from 0.3 V up, the driver holds the switch gate at VSTORE, and the level shifter gives PGT low unless PG is high.
+     - startup rows at every corner, 10 us and 10 ms ramps, printing PG and PGT too
+   * - R5
+     - high
+     - Test mode released with VSTORE at 0 V. If PGT starts high, a rise is captured at count 2.
+     - The rising capture arms only after PGT has been low for 16 clocks past count 900, and the falling capture only after a rise.
+     - not built yet (sequencer testbench cases and testmode rows are pending)
+   * - R6
+     - medium
+     - Switch turn-on takes about 1.2 pC, which dips small storage by as much as the least hysteresis.
+     - Harvest storage of 100 pF, harvest prints the lowest VSTORE after the first PG. CVOUT is budgeted with the switch charge (see C2).
+     - harvest rows
+   * - R7
+     - medium
+     - Storage precharged to 0.9 V can sit inside the hysteresis band, so the detector state comes from the operating point.
+     - pgtime and harvest ramp VSTORE up from 0 V before RF is switched on.
+     - pgtime and harvest testbenches
+   * - R8
+     - medium
+     - A trip set by one pfet_01v8 threshold has only about 2% of room at the sf -40 C and fs 85 C crossings.
+     - The trip follows a pfet_01v8 plus nfet_01v8_lvt threshold stack.
+     - trip rows with mismatch; crossing runs are pending
+   * - R9
+     - medium
+     - RF off at ff_hot with VSTORE at 1.45 V. The static bias leaves the rectifier stack conducting.
+     - The iq testbench prints the RF-off current at 1.45 V and 1.8 V, held to 3 uA at ff_hot by project rows. Pull-ups park the stage-1 PMOS gates at V1 with RF off (design notes).
+     - own_current_145 and own_current_18 rows
+   * - R10
+     - medium
+     - CPU time of long whole-circuit records and of the planted faults.
+     - Harvest records of 6 us from 0.9 V and 10 us from empty; every testbench sets its minutes.
+     - CI wall time in the README
+   * - R11
+     - medium
+     - The drawn core needs DRC, LVS and PEX, which a configuration of kind models does not run.
+     - The drawn leaf cells (rectifier and detector) get their own configurations of kind analog.
+     - not built yet (layout is pending)
+   * - C1
+     - high
+     - At 0 dBm available with VSTORE limited to 1.8 V, the PMOS gates of both stages see about 2.1 V against their source or drain every carrier cycle, above the rating of 1.8 V devices.
+     - The limit testbench prints the largest gate-to-source or gate-to-drain voltage of every rectifier device, held to 1.95 V by a project row.
+     - project row gate_stress at every corner (see the results table for its state)
+   * - C2
+     - medium
+     - CVOUT of CSTORE/20 dips VSTORE by 68 mV at turn-on at ss_cold, nearly all of an 80 mV hysteresis.
+     - CVOUT and the switch charge are budgeted together against a quarter of the least hysteresis, which gives CVOUT at most CSTORE/100. The harvest testbench uses 1 pF on 100 pF.
+     - harvest rows, lowest VSTORE after the first PG
+   * - C3
+     - medium
+     - Count zero is tied to reset release, not to the start of the tester's ramp, so a late ramp shifts both trips and reads hysteresis too large.
+     - The tester must start its ramp within 0.2 us of TRST_N release. The testmode run is to use that worst offset.
+     - not built yet (testmode is pending)
