@@ -31,7 +31,7 @@ let top = v(vstore)
 let vgate_max = 0
 foreach stress b1 b1-a1 a1 g0b-v1 g0b-a1 g0a-v1 g0a-b1 b2-v1 b2-a2 a2-v1 b1-top b1-a2 a1-top a1-b2 g0b g0b-g0a g0a v1
   let peak = vecmax(abs($stress))
-  if peak > vgate_max
+  if peak gt vgate_max
     let vgate_max = peak
   end
 end

@@ -14,3 +14,21 @@ RF-off leakage of the statically biased stack
 
 Open-circuit voltage too close to the trip
    With 0.15 um PMOS the no-load VSTORE at -10 dBm available settled at 1.34 V at tt and 1.14 V at ff_hot, within 90 mV of the planned rising trips, because reverse conduction of the statically biased PMOS grows with VSTORE. A pgtime run would then have depended on the last tens of millivolts of a slow exponential. The PMOS length was raised to 0.2 um, which lifted the open-circuit VSTORE to 1.46 V at tt, 1.60 V at ss_cold and 1.32 V at ff_hot for 2 to 4 points of efficiency.
+
+Load switch and level shifter
+-----------------------------
+
+Switch leakage at ff_hot
+   A 400 um switch of 0.15 um length leaked 1.4 uA at 0.9 V into 10 kOhm at ff_hot, against 0.3 uA in the quiescent budget. The switch is now 460 um of 0.18 um length (34 Ohm at ss_cold, 12 nA off at ff_hot).
+
+Switch turned on by a floating PG
+   A plain inverter driver turned the switch on with PG at 0.3 to 0.4 of VSTORE at ff_hot. The driver now pulls up with a pfet_01v8_lvt against a long nfet_01v8, so PG must reach 0.64 to 0.94 of VSTORE before VOUT passes 50 mV. pfet_01v8_lvt has no model below 0.35 um of length.
+
+PGT following a fast VDDT ramp
+   With both inputs low, PGT followed a 1 us VDDT ramp up to about 1 V because the inner node lagged. A 50 fF MIM from VDDT to that node now carries it up with the supply.
+
+PGT held high at low VDDT
+   At fs 85 C the output pull-up of 0.15 um length leaked more than the pull-down sank below 0.45 V of VDDT. The output stage now uses a 0.25 um pull-up and an nfet_01v8_lvt pull-down.
+
+Testbench language
+   In the ngspice control language, `let x = a > b` redirects output to a file named b. Comparisons in control blocks use `gt`.

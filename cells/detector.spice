@@ -1,0 +1,62 @@
+.subckt detector vstore pg pgb gnd
+
+* sense branch
+* the trip is where this pfet_01v8 current overtakes the pfet_01v8_lvt reference below. both have
+* their gate at ground, so process and mobility shifts common to the two pmos types cancel.
+* 0.42/11: 0.14 uA at the 1.23 V rising trip at tt
+xps b gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reference chain
+* 4 x 0.42/20: 80 nA at the trip and 22 nA at 0.9 V at tt
+xr1 vstore gnd r1 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr2 r1 gnd r2 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr3 r2 gnd r3 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr4 r3 gnd m vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* mirror onto the sense node
+* 1.5/4 nfet_01v8: 20 mV of trip spread (1 sigma), small enough for m to follow a 10 us ramp
+xnd m m gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnm b m gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* hysteresis
+* the switch sits on the drain side. switching the source of xnh kicks m down through its
+* gate capacitance and made pg chatter at the falling trip when the load switch let go.
+* 1.3/4: 1.87 reference currents while pg is low, 160 mV of hysteresis at tt
+xnh h m gnd gnd sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* 0.42/0.5: switch only, driven from pgb so that the feedback closes before the load switch moves
+xns b pgb h gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* start-up guard
+* the reference chain needs about 1 us to charge after a fast ramp from 0 V, long enough for
+* the sense branch to win early. xck lifts k with vstore, so xg holds b low until the mirror
+* runs and xkn pulls k back to ground. with the mirror running, k stays at ground.
+* 3x3 um: 18 fF, 3 nA into k on a 10 us ramp
+xck vstore k sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 0.42/1: releases k once m is above about 0.35 V
+xkn k m gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.5: small load on b
+xg b k gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output chain
+* stages whose output must be high from 0.3 V of vstore pull up with pfet_01v8_lvt, the others
+* pull down with nfet_01v8_lvt. nothing is shorter than 0.35 um, because shorter devices leak
+* enough at 85 C to lift pg while vstore is below 0.5 V.
+* 0.42/1 pull-up: on from 0.3 V, 2 nA off-state leakage at ff_hot
+xi1p c b vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.5: small load on b
+xi1n c b gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.5: minimum
+xi2p d c vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2n d c gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/1 pull-up: pgb and the last stage in a few ns
+xi3p pgb d vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3n pgb d gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 2/0.35 and 1/0.5: pg edges under 10 ns at ss_cold with the load switch driver and shifter
+xi4p pg pgb vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi4n pg pgb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pg hold-down
+* 4x4 um: 32 fF to ground outweighs the load switch driver's gate coupling to vstore, so pg
+* stays below 30 mV on a 10 us ramp at -40 C while the chain is still too weak to drive it
+xcpg pg gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends
