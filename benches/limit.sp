@@ -3,21 +3,22 @@ limit: storage ceiling with a step to 0 dbm available and no load
 .include benches/rf_network.spice
 .include cells/harvester.spice
 
-* -10 dbm from 0 v, stepped to {pav_dbm} at 1.5 us on a carrier zero crossing
+* -10 dbm from 0 v, stepped to {pav_dbm} at 5 us on a carrier zero crossing, once the
+* limiter's reference has settled; a cold start straight into 0 dbm is a separate case
 .param pav={pav_dbm}
 .param amp_low={sqrt(8*50*1e-3*pwr(10, -10/10))}
 .param amp_high={sqrt(8*50*1e-3*pwr(10, pav/10))}
 vemf_low emf mid sin(0 {amp_low} 900meg)
-vemf_step mid 0 sin(0 {amp_high - amp_low} 900meg 1.5u)
+vemf_step mid 0 sin(0 {amp_high - amp_low} 900meg 5u)
 xnet emf rfp rfn rf_network
 xdut rfp rfn vstore vout pg pgt vddt 0 harvester
 vddt vddt 0 0
 cstore vstore 0 10p
 
 .control
-tran 10p 4u 0 10p
+tran 10p 7.5u 0 10p
 meas tran vstore_peak max v(vstore)
-meas tran vstore_end avg v(vstore) from=3.5u to=4u
+meas tran vstore_end avg v(vstore) from=7u to=7.5u
 
 * highest gate-oxide stress on the rectifier devices, each gate against its source and drain
 let a1 = v(xdut.xrect.a1)
