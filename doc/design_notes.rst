@@ -7,13 +7,28 @@ Rectifier
 ---------
 
 Stage 2 starved at ss_cold
-   The first cut had 10 um NMOS in both stages. A schematic run at ss -40 C (plain ngspice, ideal differential drive searched to -10 dBm delivered, 11 kOhm) gave 40% with V1 at 0.53 V of 0.66 V, so stage 2 delivered only 0.13 V. Its NMOS sources sit at V1 over a grounded body, and the body effect raises their threshold at the cold slow corner. Widening the stage-2 NMOS to 20 um raised ss_cold to 47% at the same power. This run was made before the sizes settled, as the review asked.
+   The first cut had 10 um NMOS in both stages. A schematic run at ss -40 C (plain ngspice, ideal differential drive searched to -10 dBm delivered, 11 kOhm) gave 40% with V1 at 0.53 V of 0.66 V, so stage 2 delivered only 0.13 V. Its NMOS sources sit at V1 over a grounded body, and the body effect raises their threshold at the cold slow corner. Widening the stage-2 NMOS to 20 um raised ss_cold to 47% at the same power. This run was made before the sizes settled, as the review asked. Once the cell existed, the pce testbench at ss_cold (`signoff sim signoff/harvester.toml pce --corner ss_cold`, schematic, 0.15 um PMOS) read 44.2% and 0.70 V; after the PMOS length change below it reads 41.6% and 0.68 V.
 
 RF-off leakage of the statically biased stack
    With RF off and VSTORE forced, the first cut drew 5.9 uA at 0.9 V, 240 uA at 1.45 V and 720 uA at 1.8 V at ff_hot (plain ngspice transient). The stage-0 clamp held the stage-1 PMOS gates at ground, so both stages stayed biased on by the static compensation, and the stack conducted from VSTORE to ground. Two long pull-ups (pfet_01v8, 0.42/4) now park the stage-0 nodes at V1 when there is no carrier, and the clamp is a normal-threshold pfet_01v8 in a well tied to V1, so it cannot beat the pull-ups at rest and its junction never forward-biases. The RF-off current fell to 57 nA at 0.9 V and 0.42 uA at 1.8 V at ff_hot. Efficiency at ss_cold fell by about 3 points because the clamp is weaker.
 
 Open-circuit voltage too close to the trip
    With 0.15 um PMOS the no-load VSTORE at -10 dBm available settled at 1.34 V at tt and 1.14 V at ff_hot, within 90 mV of the planned rising trips, because reverse conduction of the statically biased PMOS grows with VSTORE. A pgtime run would then have depended on the last tens of millivolts of a slow exponential. The PMOS length was raised to 0.2 um, which lifted the open-circuit VSTORE to 1.46 V at tt, 1.60 V at ss_cold and 1.32 V at ff_hot for 2 to 4 points of efficiency.
+
+Detector
+--------
+
+Trip reference changed from a threshold stack to a current ratio
+   The plan set the rising trip by a pfet_01v8 plus nfet_01v8_lvt threshold stack, which spans 1.054 to 1.426 V over the probe's corners and leaves little room for mismatch at the ends. The detector instead compares the current of a long pfet_01v8 (0.42/11) with that of a chain of four pfet_01v8_lvt (0.42/20), both with their gates at ground, through an nfet_01v8 mirror. Shifts common to the two PMOS types cancel in the ratio, and the rising trip reads 1.190 to 1.237 V over the three sign-off corners (1.166 to 1.267 V over 30 mismatch samples each).
+
+PG chatter at the falling trip
+   The hysteresis switch first sat at the source of the hysteresis device, and switching it kicked the mirror gate down through its gate capacitance, so PG chattered at the falling trip when the load switch let go. The switch now sits on the drain side and is driven from PGB, so the feedback closes before the load switch moves.
+
+Early PG on a fast ramp
+   After a fast ramp from 0 V the reference chain needs about 1 us to charge, long enough for the sense branch to win early. A small MIM lifts a guard node with VSTORE, which holds the sense node low until the mirror runs. A 32 fF MIM on PG outweighs the load switch driver's gate coupling to VSTORE, so PG stays below 30 mV on a 10 us ramp at -40 C.
+
+Leakage of short devices at 85 C
+   Devices of 0.15 um length leaked enough at 85 C to lift PG while VSTORE was below 0.5 V. Nothing in the output chain is shorter than 0.35 um, and stages whose output must be high from 0.3 V pull up with pfet_01v8_lvt.
 
 Load switch and level shifter
 -----------------------------

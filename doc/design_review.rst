@@ -15,7 +15,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
    * - R1
      - high
      - At ss_cold, -10 dBm delivered into 11 kOhm, crest conduction bounds the efficiency by RL/(8 Rin). An input resistance above 4.6 kOhm fails 30% on conduction alone, and a stage-1 PMOS with only VSTORE/4 of static bias lacks gate drive.
-     - Input resistance set to 2.2 to 3.4 kOhm by the efficiency. A stage-0 bias network inside the rectifier biases the stage-1 PMOS gates about Vd/2 below ground. Stage 2 was sized first at ss_cold.
+     - Input resistance set by the efficiency (3.3 kOhm with 128 fF at tt, -10 dBm delivered into 11 kOhm). A stage-0 bias network inside the rectifier biases the stage-1 PMOS gates about Vd/2 below ground. Stage 2 was sized at ss_cold.
      - pce at ss_cold on the schematic before the sizes settled (design notes); efficiency and vrect rows at every corner
    * - R2
      - high
