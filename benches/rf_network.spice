@@ -1,7 +1,6 @@
-* off-chip antenna network: 50 ohm source, lumped lattice balun and shunt inductor
-* every element has q 30 at 900 mhz, as a series loss resistor
-* tuned at tt for -10 dbm delivered into 11 kohm, where the core reads 3.34 kohm || 128 ff
-* differential; z0 = sqrt(50 * 3.09 kohm) = 393 ohm, lres resonates the core capacitance
+* tuned once at tt for -10 dbm delivered into 11 kohm, where the core reads 3.34 kohm
+* with 128 ff differential: z0 = sqrt(50 * 3.09 kohm) = 393 ohm, and lres resonates the
+* core capacitance. every element has q 30 at 900 mhz as a series loss resistor.
 
 .subckt rf_network emf rfp rfn
 rsource emf src 50

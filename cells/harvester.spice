@@ -1,5 +1,3 @@
-* harvester top: rectifier, detector, limiter, load switch and test-mode level shifter
-
 .subckt harvester rfp rfn vstore vout pg pgt vddt gnd
 xrect rfp rfn vstore v1 gnd rectifier
 xdet vstore pg pgb gnd detector
