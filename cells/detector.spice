@@ -3,31 +3,32 @@
 * sense branch
 * the trip is where this pfet_01v8 current overtakes the pfet_01v8_lvt reference below. both have
 * their gate at ground, so process and mobility shifts common to the two pmos types cancel.
-* 0.42/11: 0.14 uA at the 1.23 V rising trip at tt
-xps b gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/6.6: 0.24 uA at the 1.24 V rising trip at tt
+xps b gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=6.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reference chain
-* 4 x 0.42/20: 80 nA at the trip and 22 nA at 0.9 V at tt
-xr1 vstore gnd r1 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr2 r1 gnd r2 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr3 r2 gnd r3 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr4 r3 gnd m vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 3 x 0.42/16: 0.13 uA at the trip and 36 nA at 0.9 V at tt. the chain length trades settling
+* against current. a chain of 80 um is still charging 1 us after a fast precharge to 0.9 V and
+* delays pg by 0.6 us at ss_cold, one of 40 um draws 1.4 uA at 1.8 V at ff_hot.
+xr1 vstore gnd r1 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr2 r1 gnd r2 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr3 r2 gnd m vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * mirror onto the sense node
-* 1.5/4 nfet_01v8: 20 mV of trip spread (1 sigma), small enough for m to follow a 10 us ramp
+* 1.5/4 nfet_01v8: 19 mV of trip spread (1 sigma), small enough for m to follow a 10 us ramp
 xnd m m gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnm b m gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * hysteresis
-* the switch sits on the drain side. switching the source of xnh kicks m down through its
-* gate capacitance and made pg chatter at the falling trip when the load switch let go.
+* the switch sits on the drain side. switching the source of xnh instead kicks m down through
+* its gate capacitance, and pg then chatters at the falling trip when the load switch lets go.
 * 1.3/4: 1.87 reference currents while pg is low, 160 mV of hysteresis at tt
 xnh h m gnd gnd sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * 0.42/0.5: switch only, driven from pgb so that the feedback closes before the load switch moves
 xns b pgb h gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up guard
-* the reference chain needs about 1 us to charge after a fast ramp from 0 V, long enough for
+* after a fast ramp from 0 V the reference chain charges for a few hundred ns, long enough for
 * the sense branch to win early. xck lifts k with vstore, so xg holds b low until the mirror
 * runs and xkn pulls k back to ground. with the mirror running, k stays at ground.
 * 3x3 um: 18 fF, 3 nA into k on a 10 us ramp

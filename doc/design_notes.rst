@@ -19,16 +19,25 @@ Detector
 --------
 
 Trip reference changed from a threshold stack to a current ratio
-   The plan set the rising trip by a pfet_01v8 plus nfet_01v8_lvt threshold stack, which spans 1.054 to 1.426 V over the probe's corners and leaves little room for mismatch at the ends. The detector instead compares the current of a long pfet_01v8 (0.42/11) with that of a chain of four pfet_01v8_lvt (0.42/20), both with their gates at ground, through an nfet_01v8 mirror. Shifts common to the two PMOS types cancel in the ratio, and the rising trip reads 1.190 to 1.237 V over the three sign-off corners (1.166 to 1.267 V over 30 mismatch samples each).
+   The plan set the rising trip by a pfet_01v8 plus nfet_01v8_lvt threshold stack. Run at a fixed current density it drifts about 2.7 mV/K and, set to 1.23 V at tt, spans 1.01 V (ff_hot) to 1.47 V (ss_cold), which leaves almost nothing for mismatch. The detector instead compares the current of a pfet_01v8 (0.42/6.6) with that of a chain of three pfet_01v8_lvt (0.42/16), both with their gates at ground, through an nfet_01v8 mirror. Shifts common to the two PMOS types cancel in the ratio.
+
+Mirror mismatch
+   With an nfet_01v8_lvt mirror of 1/4 the trip spread was 37 mV (1 sigma). nfet_01v8 has the smaller threshold mismatch, and 1.5/4 gives 18 to 20 mV. Larger mirrors broke the start-up on fast ramps.
 
 PG chatter at the falling trip
    The hysteresis switch first sat at the source of the hysteresis device, and switching it kicked the mirror gate down through its gate capacitance, so PG chattered at the falling trip when the load switch let go. The switch now sits on the drain side and is driven from PGB, so the feedback closes before the load switch moves.
 
 Early PG on a fast ramp
-   After a fast ramp from 0 V the reference chain needs about 1 us to charge, long enough for the sense branch to win early. A small MIM lifts a guard node with VSTORE, which holds the sense node low until the mirror runs. A 32 fF MIM on PG outweighs the load switch driver's gate coupling to VSTORE, so PG stays below 30 mV on a 10 us ramp at -40 C.
+   After a fast ramp from 0 V the reference chain lags, and the sense branch won early (PG rose at 0.93 V on a 10 us ramp). A small MIM lifts a guard node with VSTORE, which holds the sense node low until the mirror runs. A feed-forward capacitor into the mirror was tried first and dropped, because it added rising delay and still failed at sf 27 C. A 32 fF MIM on PG outweighs the load switch driver's gate coupling to VSTORE (90 mV before), so PG stays below 30 mV on a 10 us ramp at -40 C.
+
+Late PG after a fast precharge
+   With a reference chain of four 0.42/20 devices, PG came about 0.6 us late at ss_cold after the 1 us precharge of the pgtime testbench, because the chain was still charging. Two devices fix that but draw 1.4 uA at 1.8 V at ff_hot, so the chain is three devices of 0.42/16.
 
 Leakage of short devices at 85 C
-   Devices of 0.15 um length leaked enough at 85 C to lift PG while VSTORE was below 0.5 V. Nothing in the output chain is shorter than 0.35 um, and stages whose output must be high from 0.3 V pull up with pfet_01v8_lvt.
+   Output devices of 0.15 um length lifted PG to 0.24 V with VSTORE at 0.3 V at 85 C, and a 1/0.35 pfet_01v8_lvt leaked up to 0.77 uA at 1.8 V. No output device is now shorter than 0.35 um, and the pfet_01v8_lvt pull-ups are 0.42/1.
+
+Trip measurement error
+   With a 0.2 us time step the 11 mV storage dip after each PG edge (10 kOhm load through the 100 Ohm tester source) leaked into the interpolated trip. The trip testbench now steps at 20 ns.
 
 Load switch and level shifter
 -----------------------------
