@@ -10,9 +10,11 @@ vinp rfp_ext rfp 0
 vinn rfn_ext rfn 0
 xdut rfp rfn vstore vout pg pgt vddt 0 harvester
 rload vstore 0 {rload}
-rsensor vout 0 20k
 csensor vout 0 1p
 vddt vddt 0 0
+
+* vout carries no sensor: above the trip the switch would add it to rload
+* and cycle the storage, so the efficiency would not settle
 
 * targets as node voltages, so the control block can read them
 * the record grows with the load, which sets the settling of the storage node
