@@ -80,3 +80,9 @@ Leakage at 1.5 V
 
 RF-off current at 1.8 V
    The plan held the chip's own RF-off current at 1.45 V and at 1.8 V to 3 uA at ff_hot. At 1.8 V the limiter is above its knee by design (it must sink 0.3 mA by 1.75 V at every corner), and the iq testbench read 1.7 mA there at ff_hot. The 1.8 V figure is still printed (iq.own18_ua) but is no longer held by a row. The 1.45 V row stands, at 1.14 uA at ff_hot.
+
+Testbenches
+-----------
+
+Delivered-power search at high VSTORE
+   At -14 dBm into 100 kOhm VSTORE settles near 1.3 V, above the rising trip. With the 20 kOhm sensor on VOUT the load switch then added it to the load, the storage cycled, and the delivered power was not a steady function of the source amplitude, so the search needed 12 steps. The pce testbench leaves VOUT without a sensor, and its search brackets the target before bisecting.

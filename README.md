@@ -15,31 +15,31 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `make test` (`signoff run signoff/harvester.toml -j 8`) on the schematic view with estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist, although the specification judges efficiency, vrect and the power-good time on the extracted core. The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C).
+Every figure below is from `.ci/run` on a clean clone (`make test`, which runs `signoff run signoff/harvester.toml -j 8`), on the schematic view with estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist, although the specification judges efficiency, vrect and the power-good time on the extracted core. The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
 | efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 41.6% | ss_cold | 41.6 to 58.4% | schematic |
 | VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.676 V | ss_cold | 0.676 to 0.801 V | schematic |
-| RF on to PG rising, -10 dBm available, 10 pF from 0.9 V | at most 2 us | 0.84 us | ss_cold | 0.51 to 0.84 us | schematic |
-| rising trip, slow ramp | 1.00 to 1.50 V | 1.190 V | ff_hot | 1.190 to 1.237 V | schematic |
-| hysteresis | 80 to 300 mV | 142 mV | ss_cold | 142 to 178 mV | schematic |
-| rising trip, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.166 V | ff_hot | 1.166 to 1.267 V | schematic |
-| hysteresis, 30 mismatch samples a corner | 80 to 300 mV | 123 mV | ss_cold | 123 to 191 mV | schematic |
-| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.057 uA | tt | | schematic |
-| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.40 uA | ff_hot | | schematic |
+| RF on to PG rising, -10 dBm available, 10 pF from 0.9 V | at most 2 us | 0.55 us | ss_cold | 0.13 to 0.55 us | schematic |
+| rising trip, slow ramp | 1.00 to 1.50 V | 1.256 V | ss_cold | 1.184 to 1.256 V | schematic |
+| hysteresis | 80 to 300 mV | 142 mV | ss_cold | 142 to 179 mV | schematic |
+| rising trip, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.152 V | ff_hot | 1.152 to 1.306 V | schematic |
+| hysteresis, 30 mismatch samples a corner | 80 to 300 mV | 124 mV | ss_cold | 124 to 201 mV | schematic |
+| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.075 uA | tt | | schematic |
+| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.43 uA | ff_hot | | schematic |
 | load-switch drop at 1 mA, VSTORE 1.2 V | at most 50 mV | 34.0 mV | ss_cold | 16.0 to 34.0 mV | schematic |
 | PG cycles from empty storage, 10 us | at least 2 | 4 | tt | | schematic |
-| PG cycles from 0.9 V, 6 us | at least 2 | 3 | all | 3 | schematic |
+| PG cycles from 0.9 V, 6 us | at least 2 | 2 | ff_hot | 2 to 3 | schematic |
 | VOUT while VSTORE ramps to 0.95 V, 10 us and 10 ms ramps | at most 50 mV | 0.38 mV | ff_hot | | schematic |
 | PG at the top of the ramp | at least 1.62 V | 1.717 V | ff_hot | 1.717 to 1.769 V | schematic |
 | VSTORE peak, RF stepped to 0 dBm after start-up, 10 pF (project) | at most 1.8 V | 1.792 V | ss_cold | 1.711 to 1.792 V | schematic |
-| own RF-off current at 1.45 V (project) | at most 3 uA | 1.14 uA | ff_hot | | schematic |
+| own RF-off current at 1.45 V (project) | at most 3 uA | 1.38 uA | ff_hot | | schematic |
 | gate stress at 0 dBm available (project) | at most 1.95 V | 2.03 V, unmet | ss_cold | 1.97 to 2.03 V | schematic |
 | efficiency at -8 dBm delivered, 11 kOhm (stretch) | at least 55% | 65.7% | tt | | schematic |
-| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.28 V | tt | | schematic |
+| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.32 V | tt | | schematic |
 
-The cold start on the model, the model's agreement, test mode and the sequencer's rows are not built yet and stand in `signoff/pending` with the rest of the open items. `.ci/run` on a clean clone took 15.4 minutes of wall time on 8 cores, of which `signoff run` took 885 s.
+The cold start on the model, the model's agreement, test mode and the sequencer's rows are not built yet and stand in `signoff/pending` with the rest of the open items. `.ci/run` on a clean clone took about 13 minutes of wall time on 8 cores, of which `signoff run` took 720 s.
 
 ## Blocks
 
