@@ -90,3 +90,10 @@ model coldstart:
 
 testmode:
 	@echo "make $@: the test-mode sequencer is not built yet" >&2; exit 2
+
+# the sequencer's two Icarus testbenches, then its OpenROAD flow and timing at both Liberty corners
+.PHONY: seq
+seq:
+	tclsh rtl/simulate.tcl sequencer_tb
+	tclsh rtl/simulate.tcl sequencer_reset_tb
+	tclsh flow/run.tcl

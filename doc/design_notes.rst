@@ -174,3 +174,12 @@ Loop gain at the storage node
 
 Runs over the 10-minute limit on the extracted core
    With both cells extracted, a carrier microsecond costs about 150 CPU-seconds at a 10 ps step and 56 at 30 ps. In a clean-clone CI run the -14 dBm search at 100 kOhm passed 13 minutes after four steps, and harvest from empty took 644 s. The -14 dBm point now steps at 20 ps, because its figure is VRECT, a DC level with 0.5 V of margin, while every efficiency keeps 10 ps. harvest from empty has nothing to precharge, so its carrier starts at 0.2 us instead of 1.5 us, and its record holds 9 us of carrier, where the first PG comes after about 3.3 us and a cycle takes about 1.8 us. pgtime and harvest from 0.9 V keep their timing (ramp end, relay and carrier at 1.0, 1.3 and 1.5 us).
+
+Sequencer
+---------
+
+Hold repair out of buffers at clock-tree synthesis
+   The first flow run stopped at clock-tree synthesis with RSZ-0060 after 102 hold buffers, with 61 endpoints still short of the hold margin by up to 0.28 ns. The SDC's clock uncertainty of 0.5 ns applied to hold as well as to setup, so nearly every register-to-register path needed a buffer. The uncertainty now applies to setup only and the flow's hold margin is 0.1 ns. Repair then finds no hold violation after the clock tree, and the routed design's worst hold slack is 0.207 ns at the fast corner with the 5% derate.
+
+Strings in Icarus
+   Icarus Verilog 13 pads the shorter string of a conditional expression with leading spaces and accepts no output argument in a function, so the testbenches build their messages with if and else, and judge a reading in a task.

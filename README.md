@@ -110,6 +110,39 @@ Every command is a make target, run from the project root.
 
 The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`).
 
+## Test-mode sequencer
+
+The sequencer (rtl/sequencer.sv) counts TCLK cycles from the release of TRST_N and shifts the counts at the two PGT edges out on TDO.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | TCLK, 10 MHz |
+| rst_n | input | TRST_N, asynchronous and active low, released at count zero |
+| pgt | input | PGT, asynchronous, through a two-flop synchroniser |
+| tdo | output | rising count, then falling count, 12 bits each, MSB first from the edge where done rises |
+| done | output | rises after the falling capture or when the count saturates at 4095, and stays high |
+
+A capture needs two equal synchronised samples, so a one-clock glitch is ignored. The rising capture is armed once PGT has been low for 16 clocks at count 900 or above, and the falling capture once PGT has been high for 16 clocks after the rising capture. For a 10 V/ms ramp that starts at release, a rising count N reads as a trip of N - 3 mV and a falling count as 3603 - N mV, within 1 mV. A count of 4095 means that no trip was seen.
+
+| file | holds |
+|---|---|
+| rtl/sequencer_tb.sv | self-checking testbench, 22 named cases around a model of the tester's ramp and the detector |
+| rtl/sequencer_reset_tb.sv | reset from an unknown state, counting unknown output bits through release and a run |
+| rtl/simulate.tcl | compiles and runs either testbench in Icarus Verilog |
+| flow/config.mk, flow/sequencer.sdc | ORFS on sky130hd, repaired at ss -40 C 1.60 V and ff -40 C 1.95 V, on a 100 um square die |
+| flow/run.tcl, flow/sta.tcl, flow/reports.tcl | the stock flow in build/flow, then OpenSTA at each Liberty corner alone with a 5% derate and the extracted parasitics |
+
+| figure | limit | value |
+|---|---|---|
+| failed cases of the testbench | 0 | 0 of 22 |
+| unknown output bits after reset | 0 | 0 |
+| worst setup slack | at least 0 | 76.989 ns (ss) |
+| worst hold slack | at least 0 | 0.207 ns (ff) |
+| detailed-route violations | 0 | 0 |
+| logic cells, fill and tap cells excluded | | 232 cells, 3298 um2 |
+
+These figures are from `signoff sim signoff/harvester.toml BENCH --corner tt` for seqbench, seqreset and seqflow, not yet from a clean-clone CI run. The testbenches take about a second. The flow took 4.6 minutes on the one core that signoff gives a run, and 3.0 minutes on two. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
+
 ## Tools
 
 The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45, Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
