@@ -179,7 +179,7 @@ Sequencer
 ---------
 
 Hold repair out of buffers at clock-tree synthesis
-   The first flow run stopped at clock-tree synthesis with RSZ-0060 after 102 hold buffers, with 61 endpoints still short of the hold margin by up to 0.28 ns. The SDC's clock uncertainty of 0.5 ns applied to hold as well as to setup, so nearly every register-to-register path needed a buffer. The uncertainty now applies to setup only and the flow's hold margin is 0.1 ns. Repair then finds no hold violation after the clock tree, and the routed design's worst hold slack is 0.207 ns at the fast corner with the 5% derate.
+   The first flow run stopped at clock-tree synthesis with RSZ-0060 after inserting 102 hold buffers. Before repair 61 endpoints missed the hold margin of 0.2 ns by up to 0.28 ns, and afterwards the worst still missed it by 0.10 ns. The SDC's clock uncertainty of 0.5 ns applied to hold as well as to setup, so nearly every register-to-register path needed a buffer. The uncertainty now applies to setup only and the flow's hold margin is 0.1 ns. Repair then finds no hold violation after the clock tree, and the routed design's worst hold slack is 0.207 ns at the fast corner with the 5% derate.
 
 Strings in Icarus
    Icarus Verilog 13 pads the shorter string of a conditional expression with leading spaces and accepts no output argument in a function, so the testbenches build their messages with if and else, and judge a reading in a task.

@@ -14,15 +14,15 @@ proc tail_of {path lines} {
     return [join [lrange [split [string trimright $text] \n] end-[expr {$lines - 1}] end] \n]
 }
 
-# tools and kit
-foreach tool {make openroad sta nproc} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not installed"
-    }
-}
+# kit and tools
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
         fail "$name does not name a folder"
+    }
+}
+foreach tool {make openroad sta nproc} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not installed"
     }
 }
 

@@ -103,6 +103,22 @@ module sequencer_tb;
         events = events + 1;
     endtask
 
+    task automatic add_rise_bounces(input real first_ns, input real second_ns, input real third_ns, input real fourth_ns);
+        rise_bounce_ns[rise_bounces] = first_ns;
+        rise_bounce_ns[rise_bounces + 1] = second_ns;
+        rise_bounce_ns[rise_bounces + 2] = third_ns;
+        rise_bounce_ns[rise_bounces + 3] = fourth_ns;
+        rise_bounces = rise_bounces + 4;
+    endtask
+
+    task automatic add_fall_bounces(input real first_ns, input real second_ns, input real third_ns, input real fourth_ns);
+        fall_bounce_ns[fall_bounces] = first_ns;
+        fall_bounce_ns[fall_bounces + 1] = second_ns;
+        fall_bounce_ns[fall_bounces + 2] = third_ns;
+        fall_bounce_ns[fall_bounces + 3] = fourth_ns;
+        fall_bounces = fall_bounces + 4;
+    endtask
+
     task automatic add_glitch(input real at_ns, input real width_ns);
         glitch_at_ns[glitches] = at_ns;
         glitch_ns[glitches] = width_ns;
@@ -252,9 +268,7 @@ module sequencer_tb;
 
     task automatic drive_pgt(input real released_ns, input real stop_ns);
         real since_edge_ns;
-        for (int i = 0; i < events; i++) begin
-            if (event_ns[i] >= stop_ns)
-                return;
+        for (int i = 0; i < events && event_ns[i] < stop_ns; i++) begin
             if (released_ns + event_ns[i] > $realtime)
                 #(released_ns + event_ns[i] - $realtime);
             pgt = event_level[i];
@@ -279,21 +293,22 @@ module sequencer_tb;
             @(negedge clk);
             clocks = clocks + 1;
         end
-        if (done !== 1'b1)
-            return;
-        done_edge = edges;
 
-        for (int bit_index = 23; bit_index >= 0; bit_index--) begin
-            if (done !== 1'b1)
-                return;
-            word[bit_index] = tdo;
-            @(negedge clk);
+        // done must stay high through the 24 bits
+        if (done === 1'b1) begin
+            done_edge = edges;
+            ok = 1'b1;
+            for (int bit_index = 23; bit_index >= 0; bit_index--) begin
+                ok = ok && done === 1'b1;
+                word[bit_index] = tdo;
+                @(negedge clk);
+            end
+            ok = ok && !$isunknown(word);
         end
-        if ($isunknown(word))
-            return;
-        rise_count = word[23:12];
-        fall_count = word[11:0];
-        ok = 1'b1;
+        if (ok) begin
+            rise_count = word[23:12];
+            fall_count = word[11:0];
+        end
     endtask
 
     function automatic real decode_rise(input int count);
@@ -467,20 +482,16 @@ module sequencer_tb;
         // bounces of 250 ns are sampled twice, so the first high pair is captured and the low pair
         // after it must not be taken for the fall
         defaults("chatter_at_rise");
-        rise_bounces = 4;
-        rise_bounce_ns = '{250.0, 250.0, 120.0, 60.0};
+        add_rise_bounces(250.0, 250.0, 120.0, 60.0);
         run_case();
 
         defaults("chatter_at_fall");
-        fall_bounces = 4;
-        fall_bounce_ns = '{90.0, 140.0, 70.0, 260.0};
+        add_fall_bounces(90.0, 140.0, 70.0, 260.0);
         run_case();
 
         defaults("chatter_at_both");
-        rise_bounces = 2;
-        rise_bounce_ns = '{130.0, 70.0, 0.0, 0.0};
-        fall_bounces = 2;
-        fall_bounce_ns = '{60.0, 180.0, 0.0, 0.0};
+        add_rise_bounces(130.0, 70.0, 90.0, 40.0);
+        add_fall_bounces(60.0, 180.0, 30.0, 50.0);
         run_case();
 
         defaults("no_trip");

@@ -100,4 +100,11 @@ test cells-4 {a log without the report fails} -body {
     flowreport::cell_usage [case_text route_clean.log]
 } -returnCodes error -result {no cell type report}
 
+test runner-1 {the flow stops before it starts when FLOW_HOME names no folder} -body {
+    global root
+    set code [catch {exec env FLOW_HOME=[file join $root tests cases flow nothing_here] \
+        [info nameofexecutable] [file join $root flow run.tcl] 2>@1} output]
+    list $code [string match "*FLOW_HOME does not name a folder*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -141,7 +141,7 @@ A capture needs two equal synchronised samples, so a one-clock glitch is ignored
 | detailed-route violations | 0 | 0 |
 | logic cells, fill and tap cells excluded | | 232 cells, 3298 um2 |
 
-These figures are from `signoff sim signoff/harvester.toml BENCH --corner tt` for seqbench, seqreset and seqflow, not yet from a clean-clone CI run. The testbenches take about a second. The flow took 4.6 minutes on the one core that signoff gives a run, and 3.0 minutes on two. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
+These figures are from `signoff sim signoff/harvester.toml BENCH --corner tt` for seqbench, seqreset and seqflow, not yet from a clean-clone CI run. The testbenches take about a second. The flow took 3.9 and 4.6 minutes in two runs on the one core that signoff gives a run, and 3.0 minutes on two. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
 
 ## Tools
 
