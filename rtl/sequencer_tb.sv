@@ -364,21 +364,23 @@ module sequencer_tb;
         coincident = 0;
         notes = "";
 
-        // a first run cut short by reset, whose outputs must clear at once
+        // a first run cut short by reset during its shift-out, whose outputs must clear at once
         reset_good = 1'b1;
         if (reset_at_ns > 0.0) begin
             start_run(released_ns);
             drive_pgt(released_ns, reset_at_ns);
             #(released_ns + reset_at_ns - $realtime);
+            reset_good = done === 1'b1;
             rst_n = 1'b0;
             #1;
-            reset_good = done === 1'b0 && tdo === 1'b0;
+            reset_good = reset_good && done === 1'b0 && tdo === 1'b0;
             pgt = 1'b0;
             repeat (20) @(posedge clk);
             if (reset_good)
-                notes = $sformatf("%s, outputs cleared under reset at %0.0f us", notes, reset_at_ns / 1000.0);
+                notes = $sformatf("%s, outputs cleared under reset at %0.1f us", notes, reset_at_ns / 1000.0);
             else
-                notes = $sformatf("%s, outputs not cleared under reset at %0.0f us", notes, reset_at_ns / 1000.0);
+                notes = $sformatf("%s, done not high before or outputs not cleared under reset at %0.0f us", notes,
+                                  reset_at_ns / 1000.0);
         end
 
         start_run(released_ns);
@@ -508,7 +510,7 @@ module sequencer_tb;
         run_case();
 
         defaults("reset_mid_run");
-        reset_at_ns = 250000.0;
+        reset_at_ns = 258000.0;
         run_case();
 
         defaults("ramp_offset_200ns");
