@@ -13,7 +13,9 @@ DRAWN := rectifier detector
 FOLDED := rectifier
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending cputime layout extract model coldstart testmode
+RTL := build/rtl/sequencer.vvp
+
+.PHONY: sim test unit signoff pending cputime layout extract model coldstart testmode rtl
 
 # one bench at one corner; CORNER is the process, TEMP moves the temperature
 sim:
@@ -37,6 +39,7 @@ sim:
 test:
 	@status=0; start=$$(date +%s); \
 	$(MAKE) --no-print-directory extract || status=1; \
+	$(MAKE) --no-print-directory rtl || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
 	done; \
@@ -47,7 +50,7 @@ test:
 	tclsh benches/cputime.tcl build/signoff || status=1; \
 	exit $$status
 
-unit:
+unit: rtl
 	tclsh tests/run.tcl
 
 signoff:
@@ -88,5 +91,21 @@ extract: layout
 model coldstart:
 	@echo "make $@: the Verilog-A envelope model is not built yet" >&2; exit 2
 
-testmode:
-	@echo "make $@: the test-mode sequencer is not built yet" >&2; exit 2
+# the sequencer compiled for icarus, which the testmode bench loads into ngspice through d_cosim
+rtl: $(RTL)
+
+$(RTL): rtl/sequencer.sv
+	@command -v iverilog >/dev/null || { echo "make rtl: iverilog is not installed" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
+
+# the trips read through the sequencer at one corner
+testmode: rtl
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "make testmode: no corner '$(CORNER)'; corners are tt, ss (-40 C) and ff (85 C)" >&2; exit 2;; esac
+	@if [ -n "$(PIN)" ]; then echo "make testmode: the testmode bench has no rf input, so PIN does not apply" >&2; exit 2; fi
+	@corner=$$(case "$(CORNER)" in tt) echo tt;; ss) echo ss_cold;; ff) echo ff_hot;; esac); \
+	at=""; \
+	if [ -n "$(TEMP)" ]; then at="--at temp=$(TEMP)"; fi; \
+	echo "signoff sim $(CONFIG) testmode --corner $$corner $$at"; \
+	signoff sim $(CONFIG) testmode --corner $$corner $$at

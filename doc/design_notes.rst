@@ -174,3 +174,15 @@ Loop gain at the storage node
 
 Runs over the 10-minute limit on the extracted core
    With both cells extracted, a carrier microsecond costs about 150 CPU-seconds at a 10 ps step and 56 at 30 ps. In a clean-clone CI run the -14 dBm search at 100 kOhm passed 13 minutes after four steps, and harvest from empty took 644 s. The -14 dBm point now steps at 20 ps, because its figure is VRECT, a DC level with 0.5 V of margin, while every efficiency keeps 10 ps. harvest from empty has nothing to precharge, so its carrier starts at 0.2 us instead of 1.5 us, and its record holds 9 us of carrier, where the first PG comes after about 3.3 us and a cycle takes about 1.8 us. pgtime and harvest from 0.9 V keep their timing (ramp end, relay and carrier at 1.0, 1.3 and 1.5 us).
+
+Test mode
+---------
+
+Run time of the sequencer co-simulation
+   The testmode testbench runs 364 us of the extracted core with the sequencer in Icarus, loaded through ngspice's d_cosim. ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices, and a pulse source on TCLK sets four breakpoints a clock period, after each of which the time step starts again from a tenth of the edge. The first 20 us at tt took 10.8 s with 67 time points a period, so the record would have taken over three minutes. trtol is now set back to 7, the value that the trip testbench runs with, through the xtrtol variable. With trtol at 7, two whole records at tt run side by side took 170 s with the pulse source and 99 s with clock edges shaped by a tanh of a sine (about 3 ns from 10 to 90%), which sets no breakpoint and needs 12 time points a period. The tanh clock is kept, and the run alone takes 105 s at tt.
+
+Sequencer ahead of a shortened time step
+   With the smooth clock and d_cosim's default output delay of 1 ns, the first full run at tt logged two time-reversal errors from the Icarus bridge while TDO shifted out. d_cosim runs Icarus up to each accepted time point, and an output that falls more than the output delay behind that point makes it shorten the step. Where ngspice then shortened the step further, the analog time fell behind the time that Icarus had already reached. The output delay is now 20 ns, the maximum time step, so no step is shortened for an output. TDO and DONE carry the same delay, and the bits are sampled from the edge of DONE.
+
+PG edge found at the end of the ramp
+   The reading first searched the rising PG edge from 50 us to the end of the record. In a test deck with PG held low it returned 0 V, the point where PG and half of VSTORE meet again once the ramp is back at 0 V, and printed that as a trip. The rising edge is now searched only up to the top of the ramp and the falling edge only from the top to the end of the ramp, and a trip is printed only when both edges, DONE and every TDO bit were found.

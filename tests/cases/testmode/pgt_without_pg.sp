@@ -1,0 +1,12 @@
+testmode reading with pgt switching and pg held low
+
+.param vddt=1.8
+.include testmode_tester.spice
+
+rstore vstore 0 1g
+.param t_up={t_ramp + 123.43u} t_down={t_ramp + 180u + 73.83u}
+vpg pg 0 0
+vpgt pgt 0 pwl(0 0 {t_up} 0 {t_up + 2n} {vddt} {t_down} {vddt} {t_down + 2n} 0)
+
+.include testmode_read.spice
+.end

@@ -50,7 +50,7 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME, and tw
 
 At the crossings (signoff/crossings.toml, schematic, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.061 V (ss 85 C) to 1.396 V (ff -40 C), the hysteresis is at least 102 mV (sf -40 C), iq at most 0.53 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 11,546 um2 with 958 fF of extracted wiring, the detector 2,644 um2 with 204 fF. The planted faults are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, and a missing via3 in the rectifier's layout fails LVS.
 
-The cold start on the model, the model's agreement, test mode and the sequencer's rows are not built yet and stand in `signoff/pending` with the datasheet and the two remaining faults.
+The cold start on the model, the model's agreement and the sequencer's own rows are not built yet and stand in `signoff/pending` with the datasheet and the two remaining faults.
 
 ### Simulation time
 
@@ -99,7 +99,8 @@ Every command is a make target, run from the project root.
 | `make extract` | the drawn cells' match and capacitance extraction by `signoff extract`, and the rectifier's folded netlist in build/merged/ |
 | `make test` | the project's test command: layout and extraction, `signoff run` on every configuration, the open items, the unit tests and the simulation time per testbench |
 | `make model`, `make coldstart` | not built yet, they fail with a message |
-| `make testmode` | not built yet, it fails with a message |
+| `make testmode CORNER=ss` | the testmode testbench at one corner (CORNER tt, ss or ff; TEMP moves the temperature), after `make rtl` |
+| `make rtl` | compiles rtl/sequencer.sv with Icarus into build/rtl/sequencer.vvp, which the testmode testbench loads |
 
 | configuration | kind | holds |
 |---|---|---|
@@ -108,8 +109,8 @@ Every command is a make target, run from the project root.
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
 
-The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`).
+The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`). The testmode testbench runs the extracted core with the sequencer in Icarus, inside ngspice through its d_cosim model, and reads the trips from the counts shifted out on TDO in the deck itself. Its tester and reading are the included files benches/testmode_tester.spice and benches/testmode_read.spice, which tests/testmode.test also runs on set trips.
 
 ## Tools
 
-The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45, Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
+The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45 with its Icarus bridge (ivlng.so, for d_cosim), Icarus Verilog 13, Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
