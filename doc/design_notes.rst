@@ -179,7 +179,7 @@ Test mode
 ---------
 
 Run time of the sequencer co-simulation
-   The testmode testbench runs 364 us of the extracted core with the sequencer in Icarus, loaded through ngspice's d_cosim. ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices, and a pulse source on TCLK sets four breakpoints a clock period, after each of which the time step starts again from a tenth of the edge. The first 20 us at tt took 10.8 s with 67 time points a period, so the record would have taken over three minutes. trtol is now set back to 7, the value that the trip testbench runs with, through the xtrtol variable. With trtol at 7, two whole records at tt run side by side took 170 s with the pulse source and 99 s with clock edges shaped by a tanh of a sine (about 3 ns from 10 to 90%), which sets no breakpoint and needs 12 time points a period. The tanh clock is kept, and the run alone takes 105 s at tt.
+   The testmode testbench runs 364 us of the extracted core with the sequencer in Icarus, loaded through ngspice's d_cosim. ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices, and a pulse source on TCLK sets four breakpoints a clock period, after each of which the time step starts again from a tenth of the edge. The first 20 us at tt took 10.8 s with 67 time points a period, so the record would have taken over three minutes. trtol is now set back to 7, the value that the trip testbench runs with, through the xtrtol variable. With trtol at 7, two whole records at tt run side by side took 170 s with the pulse source and 99 s with clock edges shaped by a tanh of a sine (about 3 ns from 10 to 90%), which sets no breakpoint and needs 12 time points a period. The tanh clock is kept, and the run alone takes about 100 s at tt.
 
 Sequencer ahead of a shortened time step
    With the smooth clock and d_cosim's default output delay of 1 ns, the first full run at tt logged two time-reversal errors from the Icarus bridge while TDO shifted out. d_cosim runs Icarus up to each accepted time point, and an output that falls more than the output delay behind that point makes it shorten the step. Where ngspice then shortened the step further, the analog time fell behind the time that Icarus had already reached. The output delay is now 20 ns, the maximum time step, so no step is shortened for an output. TDO and DONE carry the same delay, and the bits are sampled from the edge of DONE.
