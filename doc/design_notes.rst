@@ -178,6 +178,9 @@ Runs over the 10-minute limit on the extracted core
 Sequencer
 ---------
 
+Capture rules tighter than the plan
+   The plan arms the falling capture on the rising capture alone. With chatter at the rising trip, PGT drops for a clock or two right after the rise, and that drop would be stored as the fall, near the rising trip. The falling capture is therefore armed only once the synchronised PGT has been high for 16 clocks after the rise, the mirror of the rising rule. Each capture also needs two equal synchronised samples, so a pulse shorter than one clock period is never stored. Both rules add no variable delay: the stored count is three clocks after the PGT edge, and the decoding subtracts 3. The sequencer testbench holds chatter and glitch cases for both edges.
+
 Hold repair out of buffers at clock-tree synthesis
    The first flow run stopped at clock-tree synthesis with RSZ-0060 after inserting 102 hold buffers. Before repair 61 endpoints missed the hold margin of 0.2 ns by up to 0.28 ns, and afterwards the worst still missed it by 0.10 ns. The SDC's clock uncertainty of 0.5 ns applied to hold as well as to setup, so nearly every register-to-register path needed a buffer. The uncertainty now applies to setup only and the flow's hold margin is 0.1 ns. Repair then finds no hold violation after the clock tree, and the routed design's worst hold slack is 0.207 ns at the fast corner with the 5% derate.
 

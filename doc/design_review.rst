@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - high
      - Test mode released with VSTORE at 0 V. If PGT starts high, a rise is captured at count 2.
      - The rising capture arms only after PGT has been low for 16 clocks past count 900, and the falling capture only after a rise.
-     - not built yet (sequencer testbench cases and testmode rows are pending)
+     - seqbench cases (PGT high at release, a pulse below count 900, one-clock glitches, chatter at both trips, no trip, saturation) and the testmode rows at every corner
    * - R6
      - medium
      - Switch turn-on takes about 1.2 pC, which dips small storage by as much as the least hysteresis.
@@ -81,7 +81,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - medium
      - Count zero is tied to reset release, not to the start of the tester's ramp, so a late ramp shifts both trips and reads hysteresis too large.
      - The tester must start its ramp within 0.2 us of TRST_N release. The testmode run is to use that worst offset.
-     - not built yet (testmode is pending)
+     - testmode rows at every corner, with the ramp started 0.2 us after TRST_N release; the datasheet's test-mode procedure states the rule
    * - R12
      - high
      - Cold start straight into 0 dBm available with 10 pF. The limiter's reference needs 2.1 to 4.3 us to settle and its hold-off keeps the shunt off meanwhile, while VSTORE passes 1.8 V about 0.16 us after the carrier starts. The first cut peaked at 2.03 V (tt) and 2.21 V (ss_cold), with 2.10 and 2.27 V on a stage-2 PMOS gate. A clamp driven from the shunt's gate would be held off the same way.
