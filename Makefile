@@ -37,6 +37,7 @@ sim:
 test:
 	@status=0; start=$$(date +%s); \
 	$(MAKE) --no-print-directory extract || status=1; \
+	$(MAKE) --no-print-directory model || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
 	done; \
@@ -85,8 +86,25 @@ extract: layout
 	  esac; \
 	done
 
-model coldstart:
-	@echo "make $@: the Verilog-A envelope model is not built yet" >&2; exit 2
+# envelope model, loaded by every simulation of the configurations ([spice] osdi)
+model:
+	@command -v openvaf >/dev/null || { echo "make model: openvaf is not installed" >&2; exit 1; }
+	@mkdir -p build/model
+	@rm -f build/model/harvester.osdi.new
+	openvaf model/harvester.va -o build/model/harvester.osdi.new
+	@test -s build/model/harvester.osdi.new || { echo "make model: openvaf wrote no model" >&2; exit 1; }
+	@mv build/model/harvester.osdi.new build/model/harvester.osdi
+
+# the model from empty storage at tt: PIN is the available power in dBm, CSTORE the storage
+coldstart:
+	@pin="$(or $(PIN),-10)"; cstore="$(or $(CSTORE),1u)"; \
+	echo "$$pin" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' \
+	  || { echo "make coldstart: PIN=$$pin is not a power in dBm such as -10" >&2; exit 2; }; \
+	echo "$$cstore" | grep -Eq '^[0-9]+(\.[0-9]+)?[fpnum]?$$' \
+	  || { echo "make coldstart: CSTORE=$$cstore is not a capacitance such as 1u or 470n" >&2; exit 2; }; \
+	$(MAKE) --no-print-directory model || exit 1; \
+	echo "signoff sim $(CONFIG) coldstart --corner tt --at pav_dbm=$$pin --at cstore=$$cstore"; \
+	signoff sim $(CONFIG) coldstart --corner tt --at pav_dbm=$$pin --at cstore=$$cstore
 
 testmode:
 	@echo "make $@: the test-mode sequencer is not built yet" >&2; exit 2

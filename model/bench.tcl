@@ -1,0 +1,281 @@
+# envelope model testbenches: tclsh model/bench.tcl agreement|coldstart, run by signoff from the
+# project root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
+
+source [file join [file dirname [info script]] fit.tcl]
+
+proc fail {message} {
+    puts stderr "model/bench.tcl: $message"
+    exit 1
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc number_setting {name} {
+    set value [setting $name]
+    if {![fit::finite $value]} {
+        fail "$name=$value is not a number"
+    }
+    return [scan $value %g]
+}
+
+set root [pwd]
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set seconds 0.0
+
+# runs one deck in the run folder and returns its log; the log must end with ngspice's total
+proc ngspice {name text} {
+    global folder seconds
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice on $deck failed: $message (log $log)"
+    }
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    set total ""
+    foreach line $lines {
+        regexp {^Total elapsed time \(seconds\) = ([0-9.]+)} $line -> total
+    }
+    if {$total eq ""} {
+        fail "$log has no total time, so the run did not finish"
+    }
+    set seconds [expr {$seconds + $total}]
+    return $log
+}
+
+proc transistor_header {title} {
+    global header netlist root
+    return "$title
+.include $header
+.include $netlist
+.include [file join $root cells harvester.spice]"
+}
+
+# one transistor run at a fixed source amplitude, aimed at a delivered power; the storage,
+# v1 and stage-0 gates start at their pumped levels as in benches/pce_search.spice
+proc fit_point {name target_dbm rload} {
+    global root
+    set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $target_dbm / 10.0) / 0.7)}]
+    set vinit [expr {sqrt(0.5e-3 * pow(10, $target_dbm / 10.0) * $rload)}]
+    set vgate [expr {-0.85 * sqrt(2e-3 * pow(10, $target_dbm / 10.0) * 3200) / 2}]
+    set stop [expr {min(400e-9 + $rload * 12e-12, 1.2e-6)}]
+    set from [expr {$stop - 20 / 900e6}]
+    set log [ngspice $name "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
+.include [file join $root benches rf_network.spice]
+
+vemf emf 0 sin(0 $amp 900meg)
+xnet emf rfp_ext rfn_ext rf_network
+vinp rfp_ext rfp 0
+vinn rfn_ext rfn 0
+xdut rfp rfn vstore vout pg pgt vddt 0 harvester
+rload vstore 0 $rload
+csensor vout 0 1p
+vddt vddt 0 0
+.ic v(vstore)=$vinit v(xdut.v1)=[expr {$vinit / 2}] v(xdut.xrect.g0a)=$vgate v(xdut.xrect.g0b)=$vgate
+
+.control
+* 20 ps moves vstore by 0.1% against the 10 ps of the efficiency testbench
+tran 20p $stop 0 20p
+let delivered = v(rfp)*i(vinp) + v(rfn)*i(vinn)
+meas tran pdel avg delivered from=$from to=$stop
+meas tran vrect avg v(vstore) from=$from to=$stop
+echo result pdel \$&pdel
+echo result vrect \$&vrect
+rusage totalcputime
+.endc
+.end"]
+    lassign [fit::results $log {pdel vrect}] delivered vrect
+    set available [expr {$amp * $amp / (8 * 50.0)}]
+    return [list $delivered $vrect $available]
+}
+
+proc trip_run {} {
+    global root
+    set log [ngspice trip "[transistor_header "trips and quiescent current on a slow ramp without rf"]
+.include [file join $root benches trip_ramp.spice]
+rrfp rfp 0 1
+rrfn rfn 0 1
+vvddt vddt 0 {vddt}
+rvout vout 0 10k
+xtop rfp rfn vstore vout pg pgt vddt 0 harvester
+bhalf half 0 v=v(vstore)/2
+
+.control
+run
+* the ramp reaches 0.8 v at 10 us, below every trip and above where pg means something
+meas tran vrise find v(vstore) when v(pg)=v(half) rise=1 from=10u
+meas tran vfall find v(vstore) when v(pg)=v(half) fall=1 from=100u
+meas tran iup find i(vforce) when v(vstore)=0.9 rise=1 from=10u
+meas tran idown find i(vforce) when v(vstore)=0.9 fall=1 from=100u
+echo result vrise \$&vrise
+echo result vfall \$&vfall
+echo result iup \$&iup
+echo result idown \$&idown
+rusage totalcputime
+.endc
+.end"]
+    return [fit::results $log {vrise vfall iup idown}]
+}
+
+# the fit at this corner: two aimed powers at two loads, and the trip run
+proc fit_all {} {
+    set points {}
+    set pairs {}
+    foreach target {-12 -8} {
+        foreach rload {5600 22000} {
+            lassign [fit_point fit_${target}dbm_$rload $target $rload] delivered vrect available
+            lappend points [list $delivered $vrect $rload]
+            lappend pairs [list $delivered $available]
+        }
+    }
+    if {[catch {fit::rectifier $points 1e-4 0.2} rectifier]} {
+        fail "rectifier fit: $rectifier (points $points)"
+    }
+    if {[catch {fit::network $pairs} factor]} {
+        fail "network fit: $factor"
+    }
+    if {[catch {fit::detector {*}[trip_run]} detector]} {
+        fail "trip run: $detector"
+    }
+    return [dict merge $rectifier $detector [dict create net_factor $factor]]
+}
+
+proc model_line {parameters} {
+    return ".model envelope harvester_env pref=1e-4 vn=0.2 net_factor=[dict get $parameters net_factor]
++ voc_ref=[dict get $parameters voc_ref] voc_slope=[dict get $parameters voc_slope]
++ rout_ref=[dict get $parameters rout_ref] rout_exp=[dict get $parameters rout_exp]
++ vrise=[dict get $parameters vrise] vfall=[dict get $parameters vfall] iq=[dict get $parameters iq]"
+}
+
+proc print_parameters {parameters} {
+    puts "net_factor = [format %.4f [dict get $parameters net_factor]]"
+    puts "voc_ref_v = [format %.4f [dict get $parameters voc_ref]]"
+    puts "voc_slope_v = [format %.4f [dict get $parameters voc_slope]]"
+    puts "rout_ref_kohm = [format %.4f [expr {[dict get $parameters rout_ref] / 1e3}]]"
+    puts "rout_exp = [format %.4f [dict get $parameters rout_exp]]"
+    puts "vrise_v = [format %.4f [dict get $parameters vrise]]"
+    puts "vfall_v = [format %.4f [dict get $parameters vfall]]"
+    puts "iq_ua = [format %.4f [expr {[dict get $parameters iq] * 1e6}]]"
+}
+
+# model against the transistors at the compared point
+proc agreement {} {
+    global root folder seconds
+    set pin_dbm [number_setting SIGNOFF_PIN_DBM]
+    set rload [number_setting SIGNOFF_RLOAD]
+    set parameters [fit_all]
+
+    # the efficiency testbench itself, without its title and end
+    set channel [open [file join $root benches pce.sp]]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set body [join [lsearch -all -inline -not -regexp $body {^\.end\s*$}] \n]
+    file delete [file join $folder pce.dat]
+    ngspice compare "[transistor_header "transistors at the compared point"]
+$body
+.end"
+    set measure [list [info nameofexecutable] [file join $root benches measure.tcl] pce rload=$rload \
+        file=[file join $folder pce.dat]]
+    if {[catch {exec {*}$measure} output]} {
+        fail "the transistor run at the compared point has no efficiency: $output"
+    }
+    if {![regexp -line {^eff_pct = (\S+)$} $output -> transistor_pct]
+            || ![regexp -line {^pin_uw = (\S+)$} $output -> pin_uw]} {
+        fail "benches/measure.tcl printed no eff_pct or pin_uw: $output"
+    }
+
+    # model at the power that the transistors took
+    set available_uw [expr {$pin_uw / [dict get $parameters net_factor]}]
+    set log [ngspice model "model at the compared point
+[model_line $parameters]
+nenv rf vstore vout pg 0 envelope
+vrf rf 0 $available_uw
+rload vstore 0 $rload
+rvout vout 0 1g
+
+.control
+op
+let vrect = v(vstore)
+echo result vrect \$&vrect
+rusage totalcputime
+.endc
+.end"]
+    lassign [fit::results $log vrect] vrect
+    set model_pct [expr {100 * $vrect * $vrect / $rload / ($pin_uw * 1e-6)}]
+
+    puts "eff_error_pp = [format %.3f [expr {abs($model_pct - $transistor_pct)}]]"
+    puts "eff_model_pct = [format %.3f $model_pct]"
+    puts "eff_transistor_pct = [format %.3f $transistor_pct]"
+    puts "pin_dbm_compared = [format %.3f [expr {10 * log10($pin_uw / 1e3)}]]"
+    print_parameters $parameters
+    puts "ngspice_s = [format %.1f $seconds]"
+}
+
+# model from empty storage to pg rising. the record is three times the limit; where pg has not
+# risen by its end the bench prints the record's length, a lower bound
+proc coldstart {} {
+    global folder seconds
+    set pav_dbm [number_setting SIGNOFF_PAV_DBM]
+    set cstore [setting SIGNOFF_CSTORE]
+    if {![regexp {^[0-9]+(\.[0-9]+)?[fpnum]?$} $cstore]} {
+        fail "SIGNOFF_CSTORE=$cstore is not a capacitance such as 1u"
+    }
+    set record_ms 300
+    set parameters [fit_all]
+    set available_uw [expr {1e3 * pow(10, $pav_dbm / 10.0)}]
+
+    file delete [file join $folder coldstart.dat]
+    set log [ngspice coldstart "model from empty storage
+[model_line $parameters]
+nenv rf vstore vout pg 0 envelope
+vrf rf 0 $available_uw
+cstore vstore 0 $cstore
+csensor vout 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10u ${record_ms}m 0 20u uic
+wrdata coldstart.dat v(vstore) v(pg)
+let share = v(pg)/(v(vstore) + 1e-3)
+let highest = vecmax(share)
+echo result highest \$&highest
+if highest gt 0.5
+  meas tran tpg when share=0.5 rise=1
+  echo result tpg \$&tpg
+end
+rusage totalcputime
+.endc
+.end"]
+    print_parameters $parameters
+    lassign [fit::results $log highest] highest
+    if {$highest > 0.5} {
+        lassign [fit::results $log tpg] tpg
+        puts "t_pg_ms = [format %.3f [expr {$tpg * 1e3}]]"
+    } else {
+        puts stderr "model/bench.tcl: pg did not rise within the $record_ms ms record"
+        puts "t_pg_ms = $record_ms"
+    }
+    if {![file exists [file join $folder coldstart.dat]]} {
+        fail "the model run wrote no coldstart.dat"
+    }
+    puts "ngspice_s = [format %.1f $seconds]"
+}
+
+cd $folder
+switch -- [lindex $argv 0] {
+    agreement { agreement }
+    coldstart { coldstart }
+    default { fail "usage: tclsh model/bench.tcl agreement|coldstart" }
+}

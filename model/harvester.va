@@ -1,0 +1,66 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// rf carries the available power as a voltage in uW and draws no current
+module harvester_env(rf, vstore, vout, pg, gnd);
+    inout rf, vstore, vout, pg, gnd;
+    electrical rf, vstore, vout, pg, gnd;
+    electrical state;
+
+    // network
+    parameter real net_factor = 0.6 from (0:1];
+
+    // rectifier: voc and rout at pref, their laws in the delivered power, and the knee
+    parameter real pref = 100e-6 from (0:inf);
+    parameter real voc_ref = 1.4 from (0:inf);
+    parameter real voc_slope = 0.1;
+    parameter real rout_ref = 3e3 from (0:inf);
+    parameter real rout_exp = -1;
+    parameter real vn = 0.2 from (0:inf);
+
+    // limiter
+    parameter real vknee = 1.7 from (0:inf);
+    parameter real vsoft = 0.02 from (0:inf);
+    parameter real rclamp = 100 from (0:inf);
+
+    // load switch
+    parameter real rswitch = 34 from (0:inf);
+
+    // quiescent current and its fade below 0.1 V
+    parameter real iq = 65e-9 from [0:inf);
+
+    // detector
+    parameter real vrise = 1.23 from (0:inf);
+    parameter real vfall = 1.06 from (0:inf);
+    parameter real vwidth = 2e-3 from (0:inf);
+    parameter real tdet = 1e-6 from (0:inf);
+
+    real pdel, ratio, on, voc, rout, v, x, up, down, s;
+
+    analog begin
+        v = V(vstore, gnd);
+
+        // the laws are held at their value 10 dB below pref, and under it the current
+        // scales with the power, so the carrier off leaves the storage open
+        pdel = net_factor * max(V(rf, gnd), 0) * 1e-6;
+        ratio = max(pdel / pref, 0.1);
+        on = min(pdel / pref / 0.1, 1);
+        voc = voc_ref + voc_slope * ln(ratio);
+        rout = rout_ref * pow(ratio, rout_exp);
+        I(vstore, gnd) <+ -on * vn / rout * (1 - limexp((v - voc) / vn));
+
+        x = (v - vknee) / vsoft;
+        I(vstore, gnd) <+ vsoft * (x > 40 ? x : ln(1 + exp(x))) / rclamp;
+
+        I(vstore, gnd) <+ iq * tanh(v / 0.1);
+
+        // pg state: set above vrise, cleared below vfall, held in between
+        up = 0.5 * (1 + tanh((v - vrise) / (2 * vwidth)));
+        down = 0.5 * (1 - tanh((v - vfall) / (2 * vwidth)));
+        s = V(state, gnd);
+        I(state, gnd) <+ tdet * ddt(s) - (up * (1 - s) - down * s);
+
+        V(pg, gnd) <+ s * v;
+        I(vstore, vout) <+ V(vstore, vout) * s / rswitch;
+    end
+endmodule
