@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: sim test unit signoff pending cputime layout extract model coldstart testmode
 
 # one bench at one corner; CORNER is the process, TEMP moves the temperature
-sim:
+sim: model
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
 	  *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
 	@case "$(CORNER)" in tt|ss|ff) ;; \

@@ -174,3 +174,89 @@ Loop gain at the storage node
 
 Runs over the 10-minute limit on the extracted core
    With both cells extracted, a carrier microsecond costs about 150 CPU-seconds at a 10 ps step and 56 at 30 ps. In a clean-clone CI run the -14 dBm search at 100 kOhm passed 13 minutes after four steps, and harvest from empty took 644 s. The -14 dBm point now steps at 20 ps, because its figure is VRECT, a DC level with 0.5 V of margin, while every efficiency keeps 10 ps. harvest from empty has nothing to precharge, so its carrier starts at 0.2 us instead of 1.5 us, and its record holds 9 us of carrier, where the first PG comes after about 3.3 us and a cycle takes about 1.8 us. pgtime and harvest from 0.9 V keep their timing (ramp end, relay and carrier at 1.0, 1.3 and 1.5 us).
+
+Envelope model
+--------------
+
+model/harvester.va (module harvester_env) follows the envelope of the harvester, not its carrier, and is compiled by `make model` with OpenVAF into build/model/harvester.osdi, which every simulation of signoff/harvester.toml loads. The pin RF carries the available power as a voltage in microwatts and draws no current. The network passes net_factor of it to the rectifier as the delivered power P. The rectifier drives VSTORE with the current (VN/ROUT)(1 - exp((VSTORE - VOC)/VN)). Near open circuit this is the Thevenin line (VOC - VSTORE)/ROUT, and towards a short it bends over to VN/ROUT. VOC rises with the logarithm of P and ROUT follows a power of P, both about PREF = -10 dBm. Below 10 dB under PREF the laws keep their value there and the current scales with P, so RF off leaves the storage open. The limiter is a soft clamp, a current of (VSOFT/RCLAMP) ln(1 + exp((VSTORE - VKNEE)/VSOFT)). The load switch is RSWITCH from VSTORE to VOUT, weighted by the PG state. The quiescent current IQ fades out below 0.1 V. The detector holds its state s between 0 and 1 on an internal node through ddt: TDET ds/dt is a smooth step at VRISE times (1 - s) minus a smooth step below VFALL times s, so s is set above the rising trip, cleared below the falling one and held in between. PG is s times VSTORE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - source
+   * - net_factor
+     - delivered over available power
+     - fit, geometric mean of the four rectifier runs
+   * - voc_ref, voc_slope
+     - VOC at PREF, and its rise per neper of P
+     - fit
+   * - rout_ref, rout_exp
+     - ROUT at PREF, and its power of P/PREF
+     - fit
+   * - vn
+     - knee of the rectifier's current
+     - fixed, 0.2 V
+   * - vrise, vfall
+     - detector trips
+     - fit, trip run
+   * - iq
+     - quiescent current
+     - fit, trip run
+   * - vknee, vsoft, rclamp
+     - limiter knee, softness and slope
+     - fixed, 1.7 V, 20 mV, 100 Ohm
+   * - rswitch
+     - load switch
+     - fixed, 34 Ohm
+   * - vwidth, tdet
+     - width of the trips' steps and the detector's time constant
+     - fixed, 2 mV and 1 us
+
+The fit (model/fit.tcl) is made at each corner from the transistors of that corner, the drawn cells extracted. Four runs hold a fixed source amplitude aimed at -12 and -8 dBm delivered, each into 5.6 and 22 kOhm, start at the pumped equilibrium as the efficiency testbench does, and average the delivered power and VSTORE over the last 20 carrier cycles. The rectifier's two currents, the short-circuit current VN/ROUT and the knee current (VN/ROUT) exp(-VOC/VN), are fitted as powers of P by Gauss-Newton from a first guess that fits each power's pair alone. A trip run on the ramp of the trip testbench gives the trips, where PG crosses VSTORE/2, and IQ, the mean of the forcing current at 0.9 V on the way up and on the way down, where the ramp's capacitive current cancels.
+
+The model testbench then runs the delivered-power search of the efficiency testbench at -10 dBm into 11 kOhm on the transistors, and the model at the power that the search reached. It prints eff_error_pp with both efficiencies and the fitted parameters. The coldstart testbench fits again at tt, without the compared point, and runs the model from empty storage at the available power and storage of its row for 300 ms. It prints t_pg_ms, the time at which PG passes VSTORE/2, and keeps the record (VSTORE and PG against time) as coldstart.dat in its run folder. Where PG has not risen within the record, it prints the record's length, a lower bound. Each testbench prints ngspice_s, the sum of the run times that its ngspice runs logged, and writes the same sum in ngspice's form to run.log in its run folder. signoff keeps a command's output in command.log, which benches/cputime.tcl does not read, so without this line the two testbenches would be missing from the simulation time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - eff_error_pp
+     - VOC at PREF
+     - ROUT at PREF
+     - net_factor
+   * - tt
+     - 54.74%
+     - 54.46%
+     - 0.28
+     - 1.428 V
+     - 2.72 kOhm
+     - 0.639
+   * - ss_cold
+     - 46.62%
+     - 46.37%
+     - 0.24
+     - 1.576 V
+     - 3.02 kOhm
+     - 0.586
+   * - ff_hot
+     - 57.18%
+     - 56.77%
+     - 0.41
+     - 1.243 V
+     - 2.47 kOhm
+     - 0.673
+
+The cold start from empty 1 uF at -10 dBm available takes 27.6 ms at tt against the limit of 100 ms. With the planted fault on stage 2's gates the fitted VOC at the cold start's power falls to 0.99 V, below the rising trip of 1.23 V, and PG never rises.
+
+A Thevenin line misreads the rectifier
+   The first model was the straight line VSTORE = VOC - ROUT I, with VOC and ROUT powers of P. At tt it fitted VOC = 3.79 V and ROUT = 40.8 kOhm at -10 dBm, VOC falling with power, and read 58.6% at the compared point against 54.5% on the transistors. A sweep at tt of five more loads (8.2 to 56 kOhm) at both aimed powers showed why: the tuned network feeds the rectifier nearly as a current source. At 90 uW available the output current stayed between 40.8 and 42.3 uA from 0.24 to 0.61 V and fell to 21 uA at 1.18 V. The line through two such points depends on which two, and the same form read -2 to +57 points at 11 kOhm over the load pairs of the sweep. With the knee of the present form, fitted to the same points of 5.6 and 22 kOhm, the error at 11 kOhm stayed within 1.6 points for VN from 0.15 to 0.3 V, and the cold start, integrated from the fitted current outside ngspice, lay between 27.1 and 30.2 ms. At 0.1 V the fitted VOC at the cold start's power fell below the rising trip. VN is 0.2 V.
+
+Fit singular at ss_cold
+   The first guess of the knee form came from one straight fit of all four points, and the knee term spans three decades between the loads (exp(VSTORE/VN) of 2.5 to 1285 at ss_cold). The normal equations were singular, and the straight guess gave a knee current that turned negative at the lower power. The columns are now scaled to unit length, and the first guess fits each power's pair alone, carried to the pair's mean power by the exponents of the previous pass.
+
+Fit runs at 20 ps
+   A fit run at -12 dBm aimed into 22 kOhm at tt read 52.90 uW and 0.8334 V at 10 ps and 53.12 uW and 0.8340 V at 20 ps, and took 71 s against 40 s. The fit runs step at 20 ps. The compared point keeps the 10 ps of the efficiency testbench. A record of 300 ns at 10 ps instead read VSTORE 0.9% high, because the storage had not settled.

@@ -1,9 +1,23 @@
-# envelope model testbenches: tclsh model/bench.tcl agreement|coldstart, run by signoff from the
-# project root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
+# testbenches of the envelope model (agreement, coldstart), run by signoff from the project root
 
 source [file join [file dirname [info script]] fit.tcl]
 
+# the ngspice runs' times, summed in ngspice's own form so that benches/cputime.tcl counts them
+proc log_total {} {
+    global folder seconds runs
+    if {[llength $runs] == 0} {
+        return
+    }
+    set channel [open [file join $folder run.log] w]
+    foreach run $runs {
+        puts $channel $run
+    }
+    puts $channel "Total elapsed time (seconds) = [format %.3f $seconds]"
+    close $channel
+}
+
 proc fail {message} {
+    log_total
     puts stderr "model/bench.tcl: $message"
     exit 1
 }
@@ -23,15 +37,16 @@ proc number_setting {name} {
     return [scan $value %g]
 }
 
+set seconds 0.0
+set runs {}
 set root [pwd]
 set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
-set seconds 0.0
 
 # runs one deck in the run folder and returns its log; the log must end with ngspice's total
 proc ngspice {name text} {
-    global folder seconds
+    global folder seconds runs
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
@@ -51,6 +66,7 @@ proc ngspice {name text} {
         fail "$log has no total time, so the run did not finish"
     }
     set seconds [expr {$seconds + $total}]
+    lappend runs "$name.sp: $total s"
     return $log
 }
 
@@ -172,7 +188,6 @@ proc print_parameters {parameters} {
 # model against the transistors at the compared point
 proc agreement {} {
     global root folder seconds
-    set pin_dbm [number_setting SIGNOFF_PIN_DBM]
     set rload [number_setting SIGNOFF_RLOAD]
     set parameters [fit_all]
 
@@ -275,7 +290,11 @@ rusage totalcputime
 
 cd $folder
 switch -- [lindex $argv 0] {
-    agreement { agreement }
-    coldstart { coldstart }
+    agreement { set bench agreement }
+    coldstart { set bench coldstart }
     default { fail "usage: tclsh model/bench.tcl agreement|coldstart" }
 }
+if {[catch $bench message]} {
+    fail $message
+}
+log_total

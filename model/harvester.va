@@ -26,7 +26,7 @@ module harvester_env(rf, vstore, vout, pg, gnd);
     // load switch
     parameter real rswitch = 34 from (0:inf);
 
-    // quiescent current and its fade below 0.1 V
+    // quiescent current, faded out below 0.1 V
     parameter real iq = 65e-9 from [0:inf);
 
     // detector
@@ -49,9 +49,11 @@ module harvester_env(rf, vstore, vout, pg, gnd);
         rout = rout_ref * pow(ratio, rout_exp);
         I(vstore, gnd) <+ -on * vn / rout * (1 - limexp((v - voc) / vn));
 
+        // limiter
         x = (v - vknee) / vsoft;
         I(vstore, gnd) <+ vsoft * (x > 40 ? x : ln(1 + exp(x))) / rclamp;
 
+        // quiescent current
         I(vstore, gnd) <+ iq * tanh(v / 0.1);
 
         // pg state: set above vrise, cleared below vfall, held in between
@@ -60,6 +62,7 @@ module harvester_env(rf, vstore, vout, pg, gnd);
         s = V(state, gnd);
         I(state, gnd) <+ tdet * ddt(s) - (up * (1 - s) - down * s);
 
+        // outputs
         V(pg, gnd) <+ s * v;
         I(vstore, vout) <+ V(vstore, vout) * s / rswitch;
     end

@@ -50,7 +50,7 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME, and tw
 
 At the crossings (signoff/crossings.toml, schematic, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.061 V (ss 85 C) to 1.396 V (ff -40 C), the hysteresis is at least 102 mV (sf -40 C), iq at most 0.53 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 11,546 um2 with 958 fF of extracted wiring, the detector 2,644 um2 with 204 fF. The planted faults are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, and a missing via3 in the rectifier's layout fails LVS.
 
-The cold start on the model, the model's agreement, test mode and the sequencer's rows are not built yet and stand in `signoff/pending` with the datasheet and the two remaining faults.
+Test mode and the sequencer's rows are not built yet and stand in `signoff/pending` with the datasheet and the sequencer's fault. The envelope model's rows, the cold start and the model's agreement, and the fault on stage 2's gates are built but have not yet been through a clean-clone CI run (doc/design_notes.rst, Envelope model).
 
 ### Simulation time
 
@@ -83,6 +83,7 @@ The longest single run is harvest from empty storage, 8.0 minutes, then the -14 
 | load_switch | cells/load_switch.spice | 460 um PMOS switch from VSTORE to VOUT and its driver |
 | pg_shifter | cells/pg_shifter.spice | PG to PGT in the tester's VDDT domain, low unless PG is high |
 | harvester | cells/harvester.spice | top level, with estimated wire loads on the nets between blocks |
+| model | model/harvester.va, model/fit.tcl | envelope model of the whole harvester in Verilog-A, and its fit from the transistors of each corner |
 
 The off-chip network (50 Ohm source, lattice balun and shunt inductor, every element of Q 30) is benches/rf_network.spice. It is tuned once at tt for -10 dBm delivered into 11 kOhm on the extracted core, and is kept at every corner.
 
@@ -98,7 +99,8 @@ Every command is a make target, run from the project root.
 | `make layout` | draws the rectifier and the detector in Magic from the kit's device generators, into build/layout/ |
 | `make extract` | the drawn cells' match and capacitance extraction by `signoff extract`, and the rectifier's folded netlist in build/merged/ |
 | `make test` | the project's test command: layout and extraction, `signoff run` on every configuration, the open items, the unit tests and the simulation time per testbench |
-| `make model`, `make coldstart` | not built yet, they fail with a message |
+| `make model` | compiles the envelope model model/harvester.va with OpenVAF into build/model/harvester.osdi, which every simulation of signoff/harvester.toml loads |
+| `make coldstart PIN=-10 CSTORE=1u` | the envelope model from empty storage at tt, fitted from that corner's transistors (PIN is the available power in dBm, CSTORE the storage); the record is coldstart.dat in the run folder |
 | `make testmode` | not built yet, it fails with a message |
 
 | configuration | kind | holds |
@@ -112,4 +114,4 @@ The testbenches are plain ngspice decks in benches/. Figures that need more than
 
 ## Tools
 
-The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45, Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
+The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45, OpenVAF (run by `make model`), Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
