@@ -134,3 +134,15 @@ testmode: rtl
 	if [ -n "$(TEMP)" ]; then at="--at temp=$(TEMP)"; fi; \
 	echo "signoff sim $(CONFIG) testmode --corner $$corner $$at"; \
 	signoff sim $(CONFIG) testmode --corner $$corner $$at
+
+# the datasheet's sweeps on the extracted core, outside ci: efficiency against delivered power and
+# against load, and the trips against temperature without mismatch
+.PHONY: curves plots
+curves: model
+	signoff sim $(CONFIG) pce --corner tt,ss_cold,ff_hot --at pin_dbm=-14,-12,-10,-8,-6 --at rload=11000 -j $(JOBS) --out build/curves/power
+	signoff sim $(CONFIG) pce --corner tt --at pin_dbm=-10 --at rload=5600,11000,22000,47000,100000 -j $(JOBS) --out build/curves/load
+	signoff sim $(CONFIG) trip --corner tt,ss_cold,ff_hot --at temp=-40,-10,27,55,85 --samples 0 -j $(JOBS) --out build/curves/trip
+
+# the datasheet's pictures from the sweeps above and the record of `make coldstart`
+plots:
+	tclsh doc/plots.tcl build/curves build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10
