@@ -145,4 +145,4 @@ curves: model
 
 # the datasheet's pictures from the sweeps above and the record of `make coldstart`
 plots:
-	tclsh doc/plots.tcl build/curves build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10
+	tclsh doc/plots.tcl build/curves $(firstword $(wildcard build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10*) build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10)

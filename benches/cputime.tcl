@@ -35,14 +35,20 @@ proc logged_seconds {path} {
     return $seconds
 }
 
-# .../CONFIG/spec/BENCH/RUN/run.log, where a single run of signoff sim has CONFIG.sim.BENCH
+# .../CONFIG/spec/BENCH/RUN/run.log, where a single run of signoff sim has CONFIG.sim.BENCH;
+# a planted fault reruns its bench in CONFIG/faults/FAULT/run/spec/BENCH/RUN
 proc bench_key {path} {
     set parts [file split $path]
     set at [lsearch -exact $parts spec]
     if {$at < 1 || $at + 3 != [llength $parts] - 1} {
         return ""
     }
-    return "[lindex $parts $at-1] [lindex $parts $at+1]"
+    set config [lindex $parts $at-1]
+    set bench [lindex $parts $at+1]
+    if {$config eq "run" && $at >= 4 && [lindex $parts $at-3] eq "faults"} {
+        return [list [lindex $parts $at-4] $bench/[lindex $parts $at-2]]
+    }
+    return [list $config $bench]
 }
 
 if {[llength $argv] != 1} {

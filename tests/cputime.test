@@ -13,15 +13,16 @@ proc cputime {folder} {
     return [list $code $output]
 }
 
-test cputime-1 {minutes per testbench, the last total of a run counting once} -body {
+test cputime-1 {minutes per testbench, the last total of a run counting once, fault reruns apart} -body {
     lassign [cputime [file join $cases logged]] code output
     list $code [lsort [split $output \n]]
 } -result [list 0 [lsort [list \
     [format "%-12s %-10s %4d runs %7.1f min" crossings trip 1 2.0] \
     [format "%-12s %-10s %4d runs %7.1f min" harvester pce 2 2.5] \
     [format "%-12s %-10s %4d runs %7.1f min" harvester trip 1 0.5] \
+    [format "%-12s %-10s %4d runs %7.1f min" harvester trip/planted 2 1.0] \
     [format "%-12s %-10s %4d runs with no logged time" harvester iq 1] \
-    "logged simulation time 5.0 min"]]]
+    "logged simulation time 6.0 min"]]]
 
 test cputime-2 {a total that does not read as a number fails} -body {
     lassign [cputime [file join $cases garbled]] code output

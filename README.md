@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME, and two such runs gave the same figures (`make test`: layout, extraction, then `signoff run` on every configuration). The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). The efficiency testbenches start the stage-0 bias at its pumped equilibrium, so their figures are the steady state (doc/design_notes.rst, Rectifier).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). The efficiency testbenches start the stage-0 bias at its pumped equilibrium, so their figures are the steady state (doc/design_notes.rst, Rectifier).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -35,6 +35,14 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME, and tw
 | VOUT while VSTORE ramps to 0.95 V, 10 us and 10 ms ramps | at most 50 mV | 0.38 mV | ff_hot | | extracted core |
 | PG at the top of the ramp | at least 1.62 V | 1.733 V | ff_hot | 1.733 to 1.745 V | extracted core |
 | limiter phase margin, 10 and 500 uA (limiter alone) | at least 45 deg | 59.9 deg | ff_hot, 500 uA | 59.9 to 85.0 deg | schematic (limiter alone) |
+| cold start to PG, -10 dBm available, 1 uF from empty, tt | at most 100 ms | 27.6 ms | tt | | model fitted at tt |
+| model efficiency minus transistors, -10 dBm delivered, 11 kOhm | at most 5 points | 0.41 points | ff_hot | 0.24 to 0.41 points | model against extracted core |
+| test mode, decoded rising trip minus VSTORE at PG rising | at most 10 mV | 3.9 mV | ff_hot | 2.8 to 3.9 mV | extracted core with the sequencer |
+| test mode, decoded falling trip minus VSTORE at PG falling | at most 10 mV | 2.0 mV | tt | 1.5 to 2.0 mV | extracted core with the sequencer |
+| sequencer testbench, failed cases of 22 | none, at least 16 cases | 0 | | | RTL in Icarus |
+| sequencer, unknown output bits after reset | none | 0 | | | RTL in Icarus |
+| sequencer setup and hold slack, ss and ff Liberty, 5% derate | at least 0 | 76.99 and 0.207 ns | ss and ff | | routed, OpenROAD |
+| sequencer detailed-route violations | none | 0 | | | routed, OpenROAD |
 | VSTORE peak, cold start straight into 0 dBm, 10 pF (project) | at most 1.8 V | 1.675 V | ff_hot | 1.360 to 1.675 V | extracted core |
 | VSTORE peak after start-up, 0 dBm, 10 pF (project) | at most 1.8 V | 1.706 V | tt | 1.651 to 1.706 V | extracted core |
 | gate stress at 0 dBm available, whole run (project) | at most 1.95 V | 1.947 V | tt | 1.849 to 1.947 V | extracted core |
@@ -48,29 +56,37 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME, and tw
 | rectifier alone, efficiency at -10 dBm delivered (signoff/rectifier.toml) | at least 30% | 46.4% | ss_cold | 46.4 to 56.7% | extracted |
 | detector alone, rising trip (signoff/detector.toml) | 1.00 to 1.50 V | 1.148 V | ff_hot | 1.148 to 1.297 V | extracted |
 
-At the crossings (signoff/crossings.toml, schematic, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.061 V (ss 85 C) to 1.396 V (ff -40 C), the hysteresis is at least 102 mV (sf -40 C), iq at most 0.53 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 11,546 um2 with 958 fF of extracted wiring, the detector 2,644 um2 with 204 fF. The planted faults are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, and a missing via3 in the rectifier's layout fails LVS.
+At the crossings (signoff/crossings.toml, schematic, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.061 V (ss 85 C) to 1.396 V (ff -40 C), the hysteresis is at least 102 mV (sf -40 C), iq at most 0.53 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 11,546 um2 with 958 fF of extracted wiring, the detector 2,644 um2 with 204 fF. The four planted faults are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, stage 2's PMOS gates on their own stage's nodes leave the model's VOC below the rising trip so that PG never rises within the 300 ms cold-start record, the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS.
+
+The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`make curves`, `make coldstart`, then `make plots`).
 
 
 ### Simulation time
 
-From the last clean-clone run of `.ci/run`, on the final commit, whose figures equal those above (the detector-alone trip moved by 0.2 mV or less when its testbench took the shared tester ramp). 8 cores, each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The signoff runs took 1085 s of wall time. DRC, LVS and extraction of the two drawn cells are not in the table and took about 35 s by signoff's own count, `make extract` with the layout 11 s.
+From the same clean-clone run of `.ci/run` on commit 5aa4924, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1141 s of wall time, and the whole of `.ci/run` 19.6 minutes with 116.5 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests).
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | harvest | 4 | 27.5 |
-| harvester | limit | 6 | 25.7 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 21.9 |
-| harvester | pgtime | 3 | 16.3 |
-| harvester | pce | 5 | 15.6 |
-| harvester | iq, startup, switch, limloop | 17 | 1.0 |
-| harvester | trip under the planted fault | 3 | 0.8 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 5.5 |
-| crossings | iq, startup, switch, limloop | 20 | 0.7 |
-| rectifier | pce_rectifier | 3 | 1.2 |
+| harvester | limit | 6 | 22.3 |
+| harvester | harvest | 4 | 20.8 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 14.2 |
+| harvester | pce | 5 | 11.4 |
+| harvester | model (fit and compared point, one run a corner) | 3 | 10.8 |
+| harvester | pgtime | 3 | 9.8 |
+| harvester | testmode | 3 | 5.0 |
+| harvester | seqflow (OpenROAD flow and timing) | 1 | 4.7 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 2.2 |
+| harvester | iq, startup, switch, limloop | 17 | 0.8 |
+| harvester | seqbench, seqreset | 2 | 0.0 |
+| harvester | cold start under the stage-2 fault | 1 | 2.7 |
+| harvester | trip under the detector fault | 3 | 1.0 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 6.3 |
+| crossings | iq, startup, switch, limloop | 20 | 0.8 |
+| rectifier | pce_rectifier | 3 | 1.1 |
 | detector | trip_detector | 3 | 0.1 |
-| total | | 197 | 116.6 |
+| total | | 208 | 114.0 |
 
-The longest single run is harvest from empty storage, 8.0 minutes, then the -14 dBm search, 7.1 minutes; no run passes 10.
+The longest single runs are the -14 dBm search (5.5 minutes) and harvest (5.4 minutes at most); no run passes 10.
 
 ## Blocks
 
@@ -102,10 +118,13 @@ Every command is a make target, run from the project root.
 | `make coldstart PIN=-10 CSTORE=1u` | the envelope model from empty storage at tt, fitted from that corner's transistors (PIN is the available power in dBm, CSTORE the storage); the record is coldstart.dat in the run folder |
 | `make testmode CORNER=ss` | the testmode testbench at one corner (CORNER tt, ss or ff; TEMP moves the temperature), after `make rtl` |
 | `make rtl` | compiles rtl/sequencer.sv with Icarus into build/rtl/sequencer.vvp, which the testmode testbench loads |
+| `make seq` | the sequencer's two Icarus testbenches and its OpenROAD flow, outside signoff |
+| `make curves` | the datasheet's sweeps on the extracted core (efficiency against delivered power and load, trips against temperature), into build/curves/ |
+| `make plots` | the datasheet's PNG curves from `make curves` and `make coldstart`, and the layout pictures, by doc/plots.tcl (needs gnuplot) |
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, project rows and the detector's planted fault |
+| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows, and the planted faults of the detector, stage 2 and the sequencer |
 | signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, as project rows (schematic) |
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
@@ -143,8 +162,8 @@ A capture needs two equal synchronised samples, so a one-clock glitch is ignored
 | detailed-route violations | 0 | 0 |
 | logic cells, fill and tap cells excluded | | 232 cells, 3298 um2 |
 
-These figures are from `signoff sim signoff/harvester.toml BENCH --corner tt` for seqbench, seqreset and seqflow, not yet from a clean-clone CI run. The testbenches take about a second. The flow took 3.9 and 4.6 minutes in two runs on the one core that signoff gives a run, and 3.0 minutes on two. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
+These figures are from the clean-clone CI run above. The testbenches take about a second, and the flow took 4.7 minutes on the one core that signoff gives a run. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
 
 ## Tools
 
-The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45 with its Icarus bridge (ivlng.so, for d_cosim), Icarus Verilog 13, OpenVAF (run by `make model`), Magic and netgen (run by `make layout` and by signoff), KLayout (for the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
+The project needs the design machine's tools: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS), ngspice 45 with its Icarus bridge (ivlng.so, for d_cosim), Icarus Verilog 13, OpenVAF (run by `make model`), OpenROAD with OpenSTA, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow), Magic and netgen (run by `make layout` and by signoff), KLayout (the flow's GDS and the layout pictures), Tcl 8.6 with tcltest, and the SKY130 PDK under `$PDK_ROOT`. gnuplot draws the datasheet's curves and is needed only by `make plots`, which CI does not run. `.ci/run` installs Tcl and make from Debian's packages, checks that the rest is there, and then runs `make test`.
