@@ -62,7 +62,8 @@ cputime:
 
 pending:
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@test -f signoff/pending || { echo "make pending: no signoff/pending" >&2; exit 1; }
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # each cell is drawn by its own script in layout/, which writes build/layout/CELL.mag and CELL.gds
 layout:
