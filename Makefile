@@ -2,7 +2,8 @@ CONFIG := signoff/harvester.toml
 CONFIGS := harvester crossings rectifier detector
 BENCHES := pce pgtime trip iq switch startup harvest limit limloop
 RF_BENCHES := pgtime harvest limit
-JOBS ?= 8
+# one run a core, so that no run waits on a smaller machine and passes its minutes
+JOBS ?= $(shell nproc)
 
 BENCH ?= pce
 CORNER ?= tt
