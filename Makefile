@@ -1,6 +1,6 @@
 CONFIG := signoff/harvester.toml
 CONFIGS := harvester crossings rectifier detector
-BENCHES := pce pgtime trip iq switch startup harvest limit limloop
+BENCHES := pce pgtime trip iq switch startup harvest limit limloop testmode
 RF_BENCHES := pgtime harvest limit
 # one run a core, so that no run waits on a smaller machine and passes its minutes
 JOBS ?= $(shell nproc)
@@ -19,7 +19,7 @@ RTL := build/rtl/sequencer.vvp
 .PHONY: sim test unit signoff pending cputime layout extract model coldstart testmode rtl
 
 # one bench at one corner; CORNER is the process, TEMP moves the temperature
-sim: model
+sim: model rtl
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
 	  *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
 	@case "$(CORNER)" in tt|ss|ff) ;; \
@@ -127,15 +127,8 @@ $(RTL): rtl/sequencer.sv
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
 
 # the trips read through the sequencer at one corner
-testmode: rtl
-	@case "$(CORNER)" in tt|ss|ff) ;; \
-	  *) echo "make testmode: no corner '$(CORNER)'; corners are tt, ss (-40 C) and ff (85 C)" >&2; exit 2;; esac
-	@if [ -n "$(PIN)" ]; then echo "make testmode: the testmode bench has no rf input, so PIN does not apply" >&2; exit 2; fi
-	@corner=$$(case "$(CORNER)" in tt) echo tt;; ss) echo ss_cold;; ff) echo ff_hot;; esac); \
-	at=""; \
-	if [ -n "$(TEMP)" ]; then at="--at temp=$(TEMP)"; fi; \
-	echo "signoff sim $(CONFIG) testmode --corner $$corner $$at"; \
-	signoff sim $(CONFIG) testmode --corner $$corner $$at
+testmode:
+	@$(MAKE) --no-print-directory sim BENCH=testmode
 
 # the datasheet's sweeps on the extracted core, outside ci: efficiency against delivered power and
 # against load, and the trips against temperature without mismatch

@@ -16,7 +16,7 @@ vddt vddt 0 0
 * vout carries no sensor: above the trip the switch would add it to rload
 * and cycle the storage, so the efficiency would not settle
 
-* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_search.spice)
+* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_start.spice)
 .ic v(vstore)={vinit} v(xdut.v1)={vinit/2} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
 
 * the record grows with the load, which sets the settling of the storage node. at
@@ -27,5 +27,6 @@ vstop stop 0 {min(400n + rload*12p, 1.2u)}
 * keeps its search within the cpu limit of a run; efficiencies keep 10 ps
 vtstep tstep 0 {rload > 50000 ? 20p : 10p}
 
+.include benches/pce_start.spice
 .include benches/pce_search.spice
 .end

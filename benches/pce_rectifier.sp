@@ -13,11 +13,12 @@ vinn rfn_ext rfn 0
 xdut rfp rfn vstore v1 0 0 rectifier
 rload vstore 0 {rload}
 
-* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_search.spice)
+* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_start.spice)
 .ic v(vstore)={vinit} v(v1)={vinit/2} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
 
 vstop stop 0 {400n + rload*12p}
 vtstep tstep 0 10p
 
+.include benches/pce_start.spice
 .include benches/pce_search.spice
 .end

@@ -78,34 +78,50 @@ proc transistor_header {title} {
 .include [file join $root cells harvester.spice]"
 }
 
-# one transistor run at a fixed source amplitude, aimed at a delivered power; the storage,
-# v1 and stage-0 gates start at their pumped levels as in benches/pce_search.spice
-proc fit_point {name target_dbm rload} {
+# a testbench of benches/ without its title line, control block and end, less the lines that
+# match a pattern, so that a deck here runs that testbench's own circuit and stimulus
+proc bench_body {file {drop {}}} {
     global root
-    set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $target_dbm / 10.0) / 0.7)}]
-    set vinit [expr {sqrt(0.5e-3 * pow(10, $target_dbm / 10.0) * $rload)}]
-    set vgate [expr {-0.85 * sqrt(2e-3 * pow(10, $target_dbm / 10.0) * 3200) / 2}]
-    set stop [expr {min(400e-9 + $rload * 12e-12, 1.2e-6)}]
-    set from [expr {$stop - 20 / 900e6}]
-    set log [ngspice $name "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
-.include [file join $root benches rf_network.spice]
+    set channel [open [file join $root benches $file]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set body {}
+    foreach line $lines {
+        if {[regexp {^\.(control|end)\s*$} $line]} {
+            break
+        }
+        if {[llength $drop] && [regexp -- [join $drop |] $line]} {
+            continue
+        }
+        lappend body $line
+    }
+    return [join $body \n]
+}
 
-vemf emf 0 sin(0 $amp 900meg)
-xnet emf rfp_ext rfn_ext rf_network
-vinp rfp_ext rfp 0
-vinn rfn_ext rfn 0
-xdut rfp rfn vstore vout pg pgt vddt 0 harvester
-rload vstore 0 $rload
-csensor vout 0 1p
-vddt vddt 0 0
-.ic v(vstore)=$vinit v(xdut.v1)=[expr {$vinit / 2}] v(xdut.xrect.g0a)=$vgate v(xdut.xrect.g0b)=$vgate
+# one run of the efficiency testbench at a fixed source amplitude, aimed at a delivered power,
+# in place of its search; the storage, v1 and stage-0 gates start at their pumped levels
+proc fit_point {name target_dbm rload} {
+    set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $target_dbm / 10.0) / 0.7)}]
+    set log [ngspice $name "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
+[bench_body pce.sp {{^\.include benches/pce_search\.spice}}]
 
 .control
+* the aimed power, load and amplitude replace the row's before the first analysis
+alterparam pin_dbm = $target_dbm
+alterparam rload = $rload
+alterparam amp = $amp
+reset
+op
+let stop = v(stop)
+set tstop = \"\$&stop\"
+let from = stop - 20/900e6
+set from = \"\$&from\"
+
 * 20 ps moves vstore by 0.1% against the 10 ps of the efficiency testbench
-tran 20p $stop 0 20p
+tran 20p \$tstop 0 20p
 let delivered = v(rfp)*i(vinp) + v(rfn)*i(vinn)
-meas tran pdel avg delivered from=$from to=$stop
-meas tran vrect avg v(vstore) from=$from to=$stop
+meas tran pdel avg delivered from=\$from to=\$tstop
+meas tran vrect avg v(vstore) from=\$from to=\$tstop
 echo result pdel \$&pdel
 echo result vrect \$&vrect
 rusage totalcputime
@@ -116,15 +132,10 @@ rusage totalcputime
     return [list $delivered $vrect $available]
 }
 
+# the trip testbench's ramp and circuit, measured in the deck
 proc trip_run {} {
-    global root
     set log [ngspice trip "[transistor_header "trips and quiescent current on a slow ramp without rf"]
-.include [file join $root benches trip_ramp.spice]
-rrfp rfp 0 1
-rrfn rfn 0 1
-vvddt vddt 0 {vddt}
-rvout vout 0 10k
-xtop rfp rfn vstore vout pg pgt vddt 0 harvester
+[bench_body trip.sp]
 bhalf half 0 v=v(vstore)/2
 
 .control
@@ -191,14 +202,10 @@ proc agreement {} {
     set rload [number_setting SIGNOFF_RLOAD]
     set parameters [fit_all]
 
-    # the efficiency testbench itself, without its title and end
-    set channel [open [file join $root benches pce.sp]]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set body [join [lsearch -all -inline -not -regexp $body {^\.end\s*$}] \n]
+    # the efficiency testbench itself, search and all
     file delete [file join $folder pce.dat]
     ngspice compare "[transistor_header "transistors at the compared point"]
-$body
+[bench_body pce.sp]
 .end"
     set measure [list [info nameofexecutable] [file join $root benches measure.tcl] pce rload=$rload \
         file=[file join $folder pce.dat]]

@@ -116,7 +116,7 @@ Every command is a make target, run from the project root.
 | `make test` | the project's test command: layout and extraction, `signoff run` on every configuration, the open items, the unit tests and the simulation time per testbench |
 | `make model` | compiles the envelope model model/harvester.va with OpenVAF into build/model/harvester.osdi, which every simulation of signoff/harvester.toml loads |
 | `make coldstart PIN=-10 CSTORE=1u` | the envelope model from empty storage at tt, fitted from that corner's transistors (PIN is the available power in dBm, CSTORE the storage); the record is coldstart.dat in the run folder |
-| `make testmode CORNER=ss` | the testmode testbench at one corner (CORNER tt, ss or ff; TEMP moves the temperature), after `make rtl` |
+| `make testmode CORNER=ss` | the testmode testbench at one corner, as `make sim BENCH=testmode` (CORNER tt, ss or ff; TEMP moves the temperature) |
 | `make rtl` | compiles rtl/sequencer.sv with Icarus into build/rtl/sequencer.vvp, which the testmode testbench loads |
 | `make seq` | the sequencer's two Icarus testbenches and its OpenROAD flow, outside signoff |
 | `make curves` | the datasheet's sweeps on the extracted core (efficiency against delivered power and load, trips against temperature), into build/curves/ |
