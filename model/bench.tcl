@@ -103,14 +103,13 @@ proc bench_body {file {drop {}}} {
 proc fit_point {name target_dbm rload} {
     set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $target_dbm / 10.0) / 0.7)}]
     set log [ngspice $name "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
-[bench_body pce.sp {{^\.include benches/pce_search\.spice}}]
+
+* the aimed power, load and amplitude: the coldstart row gives none of them, and the agreement
+* row's own come earlier in the header, so these later lines are the ones that count
+.param pin_dbm=$target_dbm rload=$rload amp=$amp
+[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=}}]
 
 .control
-* the aimed power, load and amplitude replace the row's before the first analysis
-alterparam pin_dbm = $target_dbm
-alterparam rload = $rload
-alterparam amp = $amp
-reset
 op
 let stop = v(stop)
 set tstop = \"\$&stop\"
