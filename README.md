@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924, and again on ad9ec17 with every figure the same. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). The efficiency testbenches start the stage-0 bias at its pumped equilibrium, so their figures are the steady state (doc/design_notes.rst, Rectifier).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924, and again on ad9ec17 and 1a16d29 with every figure the same. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). The efficiency testbenches start the stage-0 bias at its pumped equilibrium, so their figures are the steady state (doc/design_notes.rst, Rectifier).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -63,30 +63,30 @@ The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`mak
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit ad9ec17, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1159 s of wall time, and the whole of `.ci/run` 19.6 minutes with 123.9 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The run on 5aa4924 took 116.5 CPU-minutes.
+From the clean-clone run of `.ci/run` on commit 1a16d29, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 969 s of wall time, and the whole of `.ci/run` 16.5 minutes with 100.7 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The runs on 5aa4924 and ad9ec17 took 116.5 and 123.9 CPU-minutes on the same machine.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | harvest | 4 | 22.5 |
-| harvester | limit | 6 | 20.6 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 17.9 |
-| harvester | model (fit and compared point, one run a corner) | 3 | 13.5 |
-| harvester | pgtime | 3 | 12.5 |
-| harvester | pce | 5 | 12.1 |
-| harvester | testmode | 3 | 5.4 |
-| harvester | seqflow (OpenROAD flow and timing) | 1 | 4.2 |
-| harvester | coldstart (fit at tt and the model's record) | 1 | 2.7 |
-| harvester | iq, startup, switch, limloop | 17 | 0.8 |
+| harvester | limit | 6 | 19.8 |
+| harvester | harvest | 4 | 16.7 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 11.4 |
+| harvester | pce | 5 | 10.6 |
+| harvester | model (fit and compared point, one run a corner) | 3 | 9.3 |
+| harvester | pgtime | 3 | 8.6 |
+| harvester | testmode | 3 | 4.5 |
+| harvester | seqflow (OpenROAD flow and timing) | 1 | 4.1 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 1.8 |
+| harvester | iq, startup, switch, limloop | 17 | 0.5 |
 | harvester | seqbench, seqreset | 2 | 0.0 |
-| harvester | coldstart under the stage-2 fault | 1 | 2.1 |
-| harvester | trip under the detector fault | 3 | 0.6 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 5.2 |
+| harvester | coldstart under the stage-2 fault | 1 | 1.8 |
+| harvester | trip under the detector fault | 3 | 0.5 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 6.5 |
 | crossings | iq, startup, switch, limloop | 20 | 0.7 |
-| rectifier | pce_rectifier | 3 | 1.1 |
+| rectifier | pce_rectifier | 3 | 1.3 |
 | detector | trip_detector | 3 | 0.1 |
-| total | | 208 | 122.0 |
+| total | | 208 | 98.4 |
 
-The longest single run is harvest from empty storage (6.9 minutes), then harvest from 0.9 V and the -14 dBm search (5.2 minutes each); no run passes 10.
+The longest single runs are the -14 dBm search and harvest from empty storage (5.1 minutes each); no run passes 10.
 
 ## Blocks
 
@@ -162,7 +162,7 @@ A capture needs two equal synchronised samples, so a one-clock glitch is ignored
 | detailed-route violations | 0 | 0 |
 | logic cells, fill and tap cells excluded | | 232 cells, 3298 um2 |
 
-These figures are from the clean-clone CI runs above. The testbenches take about a second, and the flow took 4.7 and 4.2 minutes on the one core that signoff gives a run. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
+These figures are from the clean-clone CI runs above. The testbenches take about a second, and the flow took 4.1 to 4.7 minutes on the one core that signoff gives a run. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
 
 ## Tools
 
