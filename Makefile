@@ -74,8 +74,8 @@ signoff: $(BUILT)
 	signoff run $(CONFIG) -j $(JOBS)
 
 cputime:
-	@test -d build/signoff || { echo "make cputime: no runs under build/signoff yet; make test or make signoff makes them" >&2; exit 1; }
-	tclsh benches/cputime.tcl build/signoff
+	@if [ -d build/signoff ]; then tclsh benches/cputime.tcl build/signoff; \
+	else echo "no runs under build/signoff yet; make test or make signoff makes them"; fi
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -161,7 +161,7 @@ curves: $(BUILT)
 
 # the datasheet's pictures from the sweeps above and the record of `make coldstart`, each made
 # first where it is missing
-COLDSTART_RUN := build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10
+COLDSTART_RUN := build/signoff/harvester.sim.coldstart/spec/coldstart/tt_cstore_1u_pav_dbm_-10.0
 
 plots: build/curves/done $(COLDSTART_RUN)/coldstart.dat $(LAYOUTS)
 	tclsh doc/plots.tcl build/curves $(COLDSTART_RUN)
