@@ -1,18 +1,30 @@
-iq: rf-off current from vstore held after a rising ramp
+iq: rf-off current from vstore held after a rising ramp, and after the carrier stops
 
 .include benches/rf_network.spice
 .include cells/harvester.spice
 
-* rf off, the balun still grounds the pins
-vemf emf 0 0
+* park = 0: rf off throughout, the balun still grounds the pins.
+* park = 1: -10 dbm available until toff with vstore held at 1.45 v, then the carrier stops
+.param park=0
+.param amp={sqrt(8*50*1e-4)}
+.param toff=0.5u
+.param gpumped=-0.44
+vemf emf cut sin(0 {park*amp} 900meg)
+* toff is a whole number of carrier cycles, so this source cancels the carrier exactly
+vcut cut 0 sin(0 {-park*amp} 900meg {toff})
 xnet emf rfp rfn rf_network
 xdut rfp rfn vstore vout pg pgt vddt 0 harvester
 vddt vddt 0 0
 vsensor vout sensor 0
 rsensor sensor 0 10k
 
-* hold at vhold after a 10 us ramp, then step to 1.45 v and 1.8 v
-vhold vstore 0 pwl(0 0 10u {vhold} 100u {vhold} 110u 1.45 160u 1.45 170u 1.8 220u 1.8)
+* hold at vhold after a 10 us ramp, then step to 1.45 v and 1.8 v; at 1.45 v throughout for park = 1
+.param vrest={vhold}
+.param vfirst={park*1.45 + (1 - park)*vrest}
+vhold vstore 0 pwl(0 {park*1.45} 10u {vfirst} 100u {vfirst} 110u 1.45 160u 1.45 170u 1.8 220u 1.8)
+
+* stage-0 gates at their pumped equilibrium at -10 dbm (park = 1), at rest otherwise
+.ic v(xdut.xrect.g0a)={park*gpumped} v(xdut.xrect.g0b)={park*gpumped}
 
 .control
 set wr_singlescale
@@ -28,6 +40,15 @@ let own18_ua = own18*1e6
 echo "own145_ua = $&own145_ua"
 echo "own18_ua = $&own18_ua"
 wrdata iq.dat i(vhold)
+
+* carrier stopped: own current 10 us after its end
+alterparam park=1
+reset
+tran 20n 11u 0 50n
+let own = -i(vhold) - i(vsensor)
+meas tran ownpark avg own from=10u to=11u
+let ownpark_ua = ownpark*1e6
+echo "ownpark_ua = $&ownpark_ua"
 rusage totalcputime
 .endc
 .end
