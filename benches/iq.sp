@@ -41,9 +41,11 @@ echo "own145_ua = $&own145_ua"
 echo "own18_ua = $&own18_ua"
 wrdata iq.dat i(vhold)
 
-* carrier stopped: own current 10 us after its end
+* carrier stopped: own current 10 us after its end. a tighter truncation-error bound keeps
+* about 45 steps a carrier cycle, enough for the park detector's pulses, and long steps once it stops
 alterparam park=1
 reset
+option trtol=0.2
 tran 20n 11u 0 50n
 let own = -i(vhold) - i(vsensor)
 meas tran ownpark avg own from=10u to=11u

@@ -6,9 +6,27 @@ xcb0b g0b rfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 5/0.35: only the stage-1 gate leakage to hold, normal vt so it cannot beat the pull-ups at rest
 xmc0a g0a g0b gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=0.58 ps=0.58
 xmc0b g0b g0a gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=0.58 ps=0.58
-* 0.42/4 pull-ups park the stage-1 gates at v1 with rf off, so the stack does not conduct
+* 0.42/4 pull-ups hold the stage-1 gates at v1 while the chip powers up without rf
 xmu0a v1 gnd g0a v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmu0b v1 gnd g0b v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+
+* stage-0 park
+* once pumped, the gates hold their charge after the carrier stops and the stack conducts from
+* vstore. the carrier shows as the swing between a1 and b1, which pulls rfon low; its fall at the
+* carrier's end is coupled onto park, below ground, and the park switches return the gates to v1.
+* 8 um: a1 - b1 peaks near 0.55 v at fs 85 c with vstore held at 1.45 v and the gates pumped
+xmda rfon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmdb rfon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* 0.42/20: tens of na, weaker than the detector at every corner, and rfon rises within 0.1 us
+xmlift rfon gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xminp rfoff rfon vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xminn rfoff rfon gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* 5 x 5 um against about 10 ff on park: a 1.45 v fall takes park about 1.2 v down
+xckick park rfoff sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 0.42/4 restores park to v1 over hundreds of microseconds, and clips it near 1 v when the carrier returns
+xmrest v1 gnd park v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmpa v1 park g0a v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * stage 1, gnd to v1
 * 2 pf couplers: 58 fc a cycle at 52 ua gives 30 mv droop; four 16 um units, as the kit's mim is 30 um at most

@@ -469,6 +469,154 @@ foreach side {-1 1} {
     }
 }
 
+# single device from the generator at (x, y); returns its strip positions, gate pad
+# height and tap ring column, as pair does
+proc single {device w l nf x y} {
+    set pmos [string match *pfet* $device]
+    place $x $y {
+        mos $device [list w $w l $l nf $nf guard 1]
+        set dc [extent [expr {$pmos ? "pdiffc" : "ndiffc"}]]
+        set ring [extent [expr {$pmos ? "nsubdiffcont" : "psubdiffcont"}]]
+    }
+    set p [expr {([lindex $dc 2] - [lindex $dc 0] - 0.17) / $nf}]
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend strips [expr {$x + ($j - $nf / 2.0) * $p}]
+    }
+    set pad [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
+    return [dict create x $x y $y strips $strips pitch $p pad $pad gate [expr {$pad + 0.5}] \
+        ring [expr {[lindex $ring 2] - 0.085}] ring_top [expr {[lindex $ring 3] - 0.085}]]
+}
+
+# strip onto an m2 lane at height offset dy
+proc strip_via {x y} {
+    centred $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+# tap ring contact with a via1 on it, at column x
+proc ring_via {x y} {
+    centred $x $y 0.17 0.17
+    sky130::mcon_draw
+    centred $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+# top gate pads joined by an m1 bar at the strap height, from x1 to x2
+proc gate_bar {info x1 x2} {
+    set x [dict get $info x]
+    set y [dict get $info y]
+    set pad [dict get $info pad]
+    set yg [dict get $info gate]
+    set strips [dict get $info strips]
+    for {set j 1} {$j < [llength $strips]} {incr j} {
+        set xg [expr {([lindex $strips $j] + [lindex $strips [expr {$j - 1}]]) / 2.0}]
+        rect m1 [expr {$xg - 0.13}] [expr {$y + $pad}] [expr {$xg + 0.13}] [expr {$y + $yg}]
+    }
+    hwire m1 [expr {$y + $yg}] $x1 $x2 0.3
+}
+
+# stage-0 park, below stage 2 on the axis: the detector pair across a1 and b1, the park
+# switches onto the stage-0 buses, their restore, the inverter, the rfon pull-up and the kick cap
+set det [pair sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 2 -137.5 0]
+joins $det 1
+to_bus $det [dict get $det lane] sig1 -1
+to_bus $det [expr {-[dict get $det lane]}] sig1 1
+foreach side {-1 1} { ring_to_bus $det gnd $side [expr {$side * [dict get $det lane]}] }
+vwire m3 [expr {-$bus(sig1)}] [expr {$a1_cross + 0.3}] [expr {[dict get $det y] + [dict get $det lane] - 0.5}] 1.0
+vwire m3 $bus(sig1) [expr {$b1_cross + 0.3}] [expr {[dict get $det y] - [dict get $det lane] - 0.5}] 1.0
+
+# rfon runs down left of the axis, rfoff on it, park on m4 to its right
+set rfon_x -2.0
+set park_x 2.0
+set lift_y -163.0
+set kick_y -170.0
+stack $rfon_x [dict get $det y] 2 3 0.4 [expr {[dict get $det width] - 0.1}]
+vwire m3 $rfon_x [dict get $det y] $lift_y 0.5
+
+# park switches: one two-finger device, g0a and g0b on the outer strips, v1 in the middle
+set park [single sky130_fd_pr__pfet_01v8 2.0 0.3 2 0.0 -146.0]
+set y [dict get $park y]
+set strips [dict get $park strips]
+strip_via [lindex $strips 1] [expr {$y + 0.5}]
+hwire m2 [expr {$y + 0.5}] [expr {-$bus(v1) - 0.4}] [expr {$bus(v1) + 0.4}] 0.3
+foreach side {-1 1} {
+    stack [expr {$side * $bus(v1)}] [expr {$y + 0.5}] 2 3
+    ring_via [expr {$side * [dict get $park ring]}] [expr {$y + 0.5}]
+    set x [lindex $strips [expr {1 + $side}]]
+    strip_via $x [expr {$y - 0.5}]
+    hwire m2 [expr {$y - 0.5}] $x [expr {$side * ($bus(sig0) + 0.3)}] 0.3
+    stack [expr {$side * $bus(sig0)}] [expr {$y - 0.5}] 2 3
+    vwire m3 [expr {$side * $bus(sig0)}] [expr {[dict get $p0 y] + 1.5}] [expr {$y - 0.8}] 0.6
+}
+gate_bar $park [expr {[lindex $strips 0] - 0.2}] [expr {$park_x + 0.2}]
+foreach xg [list [expr {-[dict get $park pitch] / 2.0}] [expr {[dict get $park pitch] / 2.0}]] {
+    rect m1 [expr {$xg - 0.13}] [expr {$y - [dict get $park pad]}] [expr {$xg + 0.13}] [expr {$y - [dict get $park gate]}]
+}
+stack $park_x [expr {$y + [dict get $park gate]}] 1 4 0.6 0.6
+
+# restore: v1 on the left strip, park on the right, gate on gnd
+set rest [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 0.0 -151.5]
+set y [dict get $rest y]
+set strips [dict get $rest strips]
+strip_via [lindex $strips 0] $y
+hwire m2 $y [expr {-$bus(v1) - 0.4}] [lindex $strips 0] 0.3
+stack [expr {-$bus(v1)}] $y 2 3
+ring_via [expr {-[dict get $rest ring]}] $y
+strip_via [lindex $strips 1] $y
+hwire m2 $y [lindex $strips 1] $park_x 0.3
+stack $park_x $y 2 4 0.6 0.6
+gate_bar $rest -0.2 0.2
+stack 0 [expr {$y + [dict get $rest gate]}] 1 2
+hwire m2 [expr {$y + [dict get $rest gate]}] -0.2 [expr {$bus(gnd) + 0.4}] 0.3
+stack $bus(gnd) [expr {$y + [dict get $rest gate]}] 2 3
+rect nwell -3.6 [expr {$y + 1.0}] 3.6 [expr {[dict get $park y] - 1.5}]
+
+# inverter: pfet on vstore left of the axis, nfet on gnd right of it, rfoff between
+set invp [single sky130_fd_pr__pfet_01v8 0.42 1.0 1 -2.6 -157.5]
+set invn [single sky130_fd_pr__nfet_01v8_lvt 0.42 1.0 1 2.6 -157.5]
+set y -157.5
+set left [lindex [dict get $invp strips] 0]
+set right [lindex [dict get $invn strips] 1]
+strip_via $left $y
+hwire m2 $y [expr {-$bus(vstore) - 0.4}] $left 0.3
+stack [expr {-$bus(vstore)}] $y 2 3
+ring_via [expr {-2.6 - [dict get $invp ring]}] $y
+strip_via $right $y
+hwire m2 $y $right [expr {$bus(gnd) + 0.4}] 0.3
+stack $bus(gnd) $y 2 3
+strip_via [lindex [dict get $invp strips] 1] $y
+strip_via [lindex [dict get $invn strips] 0] $y
+hwire m2 $y [lindex [dict get $invp strips] 1] [lindex [dict get $invn strips] 0] 0.3
+stack 0 $y 2 3
+vwire m3 0 $y [expr {$kick_y + 2.0}] 0.5
+gate_bar $invp [expr {-2.6 - 0.2}] [expr {$rfon_x + 0.2}]
+gate_bar $invn [expr {$rfon_x - 0.2}] [expr {2.6 + 0.2}]
+stack $rfon_x [expr {$y + [dict get $invp gate]}] 1 3
+
+# rfon pull-up: long pfet on vstore, gate on gnd
+set lift [single sky130_fd_pr__pfet_01v8 0.42 20.0 1 0.0 $lift_y]
+set y $lift_y
+set strips [dict get $lift strips]
+strip_via [lindex $strips 0] $y
+hwire m2 $y [expr {[lindex $strips 0] - 1.3}] [expr {-$bus(vstore) + 0.4}] 0.3
+stack [expr {-$bus(vstore)}] $y 2 3
+ring_via [expr {-[dict get $lift ring]}] $y
+strip_via [lindex $strips 1] $y
+hwire m2 $y $rfon_x [lindex $strips 1] 0.3
+stack $rfon_x $y 2 3
+gate_bar $lift -0.2 0.2
+stack 0 [expr {$y + [dict get $lift gate]}] 1 2
+hwire m2 [expr {$y + [dict get $lift gate]}] -0.2 [expr {$bus(gnd) + 0.4}] 0.3
+stack $bus(gnd) [expr {$y + [dict get $lift gate]}] 2 3
+rect nwell -4.0 [expr {$y + 1.0}] -1.2 [expr {-157.5 - 1.0}]
+
+# kick cap: rfoff on the bottom plate, park on the top plate
+mim 0.0 $kick_y 5.0 5.0
+rect m3 -2.7 [expr {$kick_y + 2.7}] 2.7 [expr {$kick_y - 2.7}]
+vwire m4 $park_x [expr {$kick_y + 1.0}] [expr {[dict get $park y] + [dict get $park gate]}] 0.6
+set bottom [expr {min($bottom, $kick_y - 4.5)}]
+
 # vertical buses
 set b1_end $b1_cross
 set a1_end $a1_cross
