@@ -11,20 +11,21 @@ xmu0a v1 gnd g0a v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps
 xmu0b v1 gnd g0b v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 
 * stage-0 park
-* once pumped, the gates hold their charge after the carrier stops and the stack conducts from
-* vstore. the carrier shows as the swing between a1 and b1, which pulls rfon low; its fall at the
-* carrier's end is coupled onto park, below ground, and the park switches return the gates to v1.
-* 8 um: a1 - b1 peaks near 0.55 v at fs 85 c with vstore held at 1.45 v and the gates pumped
-xmda rfon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmdb rfon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* 0.42/20: tens of na, weaker than the detector at every corner, and rfon rises within 0.1 us
+* pumped gates keep their charge when the carrier stops, and the stack then conducts from vstore.
+* the detector pair holds rfon low while a1 and b1 swing. at the carrier's end rfoff falls, the kick
+* cap takes park below ground, and the park switches pull g0a and g0b back to v1.
+* 8 um: a1 - b1 peaks near 0.55 v at fs 85 c with vstore at 1.45 v and the gates pumped
+xmda rfon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=4.66 ps=4.66
+xmdb rfon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=4.66 ps=4.66
+* 0.42/20 holds rfon at vstore with rf off and loses to the detector under rf
 xmlift rfon gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xminp rfoff rfon vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xminn rfoff rfon gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-* 5 x 5 um against about 10 ff on park: a 1.45 v fall takes park about 1.2 v down
+* 5 x 5 um, about ten times the rest of park, so most of rfoff's fall reaches it
 xckick park rfoff sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 0.42/4 restores park to v1 over hundreds of microseconds, and clips it near 1 v when the carrier returns
+* 0.42/4 brings park back to v1 over hundreds of microseconds, and clips it when the carrier returns
 xmrest v1 gnd park v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* 2/0.3: with park below ground they return g0a and g0b to v1 within 0.5 us at every corner
 xmpa v1 park g0a v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
