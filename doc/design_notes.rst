@@ -33,6 +33,51 @@ Couplers as units
 Extracted rectifier too slow to simulate
    Magic writes each finger as its own device, so the extracted rectifier has 58 transistors where the schematic has 15 multi-finger devices, and a pce step cost 1.8 times as much as on the schematic. harvest from empty would have passed the 10-minute limit of a run. layout/merge_fingers.tcl folds the parallel fingers of signoff's extraction into one line each with m=, keeping each net's junction area and perimeter and every wiring capacitor, and the configurations simulate that netlist through their extracted key, which signoff compares with the schematic. On one pce step at tt the folded and flat netlists gave the same delivered power and VSTORE to six digits (96.848 uW, 0.70785 V) in 67 s against 100 s (plain ngspice, both run together).
 
+Stage-0 equilibrium at the default tolerances
+   The stage-0 gates sit on about 0.3 pF and move by sub-nanoampere currents of the clamp pair, while their couplers carry about 0.3 mA of carrier current, so a drift of 1 mV/us is a charge error of a few parts in a million of each cycle's charge. At ngspice's default tolerances (reltol 1e-3) and the 10 ps step of the efficiency testbenches, the drift from a fixed start reads -12.2 mV/us at -0.30 V and changes sign near -0.44 V, which is the equilibrium first reported. With reltol 1e-4 and 5 ps it reads -5.2 mV/us at -0.30 V and +2.9 mV/us at -0.44 V. With reltol 1e-5, chgtol 1e-17, abstol 1e-14 and a 2 ps step it reads -0.47 mV/us at -0.30 V, +0.06 mV/us at -0.35 V and +1.48 mV/us at -0.40 V, so the circuit's own equilibrium is -0.35 V. Gear integration at 10 ps read -10.0 mV/us at -0.30 V, and four zero-volt probes in series with g0a's devices moved the default reading from -12.2 to -2.7 mV/us. The efficiency from a fixed start moves by at most 0.2 points between these settings. A search for the equilibrium must therefore use the tight settings, or its level is set by the integration error rather than by the circuit.
+   Runs: plain ngspice decks on the extracted core at tt (harvester, benches/rf_network.spice, 11 kOhm), the emf fixed at 0.239045 V, the amplitude that the pce search finds for -10 dBm delivered, VSTORE, V1 and both gates started by .ic, efficiency over the last 20 carrier cycles of a 0.8 us record, drift from the mean of g0a over 20 cycles at 0.3 us and at the end of a 1 to 2 us record.
+
+   ==========  ==========  ========  ================================
+   gates at    efficiency  VSTORE    tolerances
+   ==========  ==========  ========  ================================
+   0 V         50.28%      0.732 V   default
+   -0.10 V     53.04%      0.756 V   default
+   -0.20 V     54.74%      0.771 V   default
+   -0.30 V     54.90%      0.774 V   default (54.91% at reltol 1e-5)
+   -0.35 V     54.36%      0.771 V   reltol 1e-5, 2 ps
+   -0.40 V     53.37%      0.764 V   reltol 1e-5, 2 ps
+   -0.44 V     52.37%      0.757 V   reltol 1e-4, 5 ps
+   ==========  ==========  ========  ================================
+
+   The equilibrium at -0.35 V gives 54.36%, 0.54 points under the best fixed start measured (54.90% at -0.30 V), so the rule of 0.5 points is not met yet. Attempts that did not move the equilibrium: the clamp pair two and four times wider (the default-tolerance drift at -0.40 V stayed at -5.3 mV/us), and a diode-connected nfet_01v8_lvt (10/0.5) under the clamp's sources to lift the crests, which stayed within 45 mV of ground because the clamp's net current is close to zero there. The coupling ratio was left as it is, because a smaller coupler lowers the swing and the forward drive together.
+
+Stage-0 gates left pumped when the carrier stops
+   With the carrier removed after the gates had pumped, the gates kept their charge, stage 1's PMOS saw about 1 V of VSG and the stack conducted from VSTORE to ground: 35.1 uA at tt, 179.6 uA at ff_hot and 2.58 uA at ss_cold, 10 us after the carrier's end with VSTORE held at 1.45 V. The 0.42/4 pull-ups, gates on ground, see only V1 of VSG and pass picoamperes. The park path below now returns the gates to V1 within 0.5 us of the carrier's end, and the same case reads 1.81 uA at tt, 2.91 uA at ff_hot and 1.24 uA at ss_cold, against 1.60, 2.46 and 1.06 uA at 1.45 V without a carrier. Runs: `signoff sim signoff/harvester.toml iq --corner tt,ff_hot,ss_cold -j 3`, extracted core, the iq testbench's carrier case (-10 dBm available for 0.5 us, VSTORE held at 1.45 V, gates started at -0.44 V, the deepest equilibrium found at -10 dBm, which the default tolerances give). At the crossings on the schematic (`signoff sim signoff/crossings.toml iq -j 3`) it reads 2.13 uA at ff -40 C, 1.27 uA at ss 85 C, 2.31 uA at sf -40 C and 3.09 uA at fs 85 C, where the limiter (1.47 uA), the detector (0.96 uA) and the load switch's driver (0.65 uA) already draw 3.09 uA at 1.45 V with no carrier at all and the rectifier 2 nA (plain ngspice on the extracted core, a zero-volt probe in each block's VSTORE pin).
+   The detector must have seen the carrier before it stops. With the gates started at -0.7 V or deeper under a -10 dBm carrier and VSTORE held at 1.45 V, stage 1's PMOS holds a1 and b1 within 0.16 V of each other, rfoff never rises, and the gates stay pumped (31.6 uA at tt from -0.9 V). From -0.6 V the case parks (1.92 uA at tt), and from -0.9 V under a 0 dBm carrier as well (1.86 uA). Gates that deep come only from a stronger carrier, so the path fails only where the carrier falls from 0 dBm or more to -10 dBm and then stops before the gates have risen. Runs: plain ngspice on the extracted core at tt, the iq carrier case.
+
+Stage-0 park
+   The carrier shows only as the swing on the rectifier's nodes, so the park path detects it, turns its end into a falling edge, and couples that edge onto the gate of two park switches, below ground, so that they can pull g0a and g0b all the way to V1. A switch gate at ground gives only V1 of VSG, which is under the threshold of pfet_01v8 at tt and far under it at ss_cold. An nfet switch would put an n+ junction on nodes that sit below ground, and a gate that follows g0a or g0b can only raise them to about one pfet threshold below V1, where stage 1 still conducts.
+
+   ========  ======================  ==========  ===========================================================
+   device    type                    size        reason
+   ========  ======================  ==========  ===========================================================
+   xmda/b    nfet_01v8_lvt, a1-b1    8/0.15      a1 - b1 peaks near 0.55 V at fs 85 C with VSTORE at 1.45 V and the gates pumped, and 8 um holds rfon under 0.3 V there
+   xmlift    pfet_01v8, gate gnd     0.42/20     holds rfon at VSTORE with the carrier off and loses to the detector under it
+   xminp/n   inverter on VSTORE      0.42/1      rfoff at VSTORE under the carrier, at ground without it
+   xckick    cap_mim_m3_1            5 x 5 um    about ten times the rest of park, so most of rfoff's fall reaches park
+   xmrest    pfet_01v8, gate gnd     0.42/4      returns park to V1 over hundreds of microseconds and clips it when the carrier returns
+   xmpa/b    pfet_01v8, gate park    2/0.3       pull g0a and g0b to V1 within 0.5 us at every corner once park is below ground
+   ========  ======================  ==========  ===========================================================
+
+   The detector's sources sit on a1 and b1, which stay at or above ground, and its gates take the other node, so it conducts only while the two differ. The pins were tried first (gates on RFP and RFN, sources on ground): their crest is 0.4 V at -10 dBm with VSTORE at 1.45 V and rfon stayed at 1.43 V at tt. A pull-up on rfon from V1 instead of VSTORE took 3.5 us to trip the inverter at tt and never tripped it at ss_cold, and a pull-up gated by the stage-0 nodes was as strong under the carrier as without it. With a 1 um detector and a 0.42/10 pull-up, rfon fell only to 1.39 V at fs 85 C.
+   The cost under the carrier: at tt with the emf fixed as above and the gates at -0.30 V, 54.87% with the park path and 54.90% without, with 0.02 dB less delivered power. Layout: the path is drawn on the axis below stage 2, the detector as an interdigitated pair like the stage pairs, the two park switches as one two-finger device with g0a and g0b on its outer strips, the pfets in a V1 well and a VSTORE well of their own. The cell grows to 13,253 um2. Run: `make layout DRAWN=rectifier`, then `signoff run signoff/rectifier.toml --only drc,lvs`.
+
+Stage 1 held apart after the park
+   At ff_hot the park leaves a1 at 0.46 V and b1 at ground, and the two meet only about 11 us later, through the leakage of the 2 pF couplers. The detector reads the difference as a carrier, rfon is pulled low, and the pull-up's current flows through the detector until a1 and b1 meet, which is why the own current 10 us after the carrier reads 2.91 uA at ff_hot against 2.46 uA at rest. When rfon rises again, park is kicked a second time with the gates already at V1. Run: plain ngspice on the extracted core at ff_hot, the iq carrier case with a 20.5 us record.
+
+Park detector under a coarse time step
+   The iq testbench steps at up to 50 ns. Through the carrier its truncation-error control kept about 23 steps a cycle, the detector's short pulses were lost, and rfon fell only to 0.57 V at fs 85 C, against 0.28 V at a fixed 20 ps step, so the inverter did not switch and the gates were never parked. The carrier case now runs with trtol 0.2, about 45 steps a cycle, which gives rfon 0.40 V there. The case takes 25 to 30 s a corner instead of 6 to 8 s; a fixed 20 ps step would take over 5 minutes.
+
 Detector
 --------
 

@@ -92,7 +92,7 @@ The longest single runs are the -14 dBm search and harvest from empty storage (5
 
 | block | file | function |
 |---|---|---|
-| rectifier | cells/rectifier.spice, layout/rectifier.tcl | stage-0 bias network and two cross-coupled stages on 2 pF MIM couplers, an RF clamp across stage 1's nodes, decoupling on V1 and VSTORE; drawn |
+| rectifier | cells/rectifier.spice, layout/rectifier.tcl | stage-0 bias network with a park path that returns its gates to V1 when the carrier stops, two cross-coupled stages on 2 pF MIM couplers, an RF clamp across stage 1's nodes, decoupling on V1 and VSTORE; drawn |
 | detector | cells/detector.spice, layout/detector.tcl | self-biased Schmitt trigger on VSTORE, its trip set by the current ratio of a pfet_01v8 against a pfet_01v8_lvt chain, outputs PG and PGB; drawn |
 | limiter | cells/limiter.spice | temperature-compensated reference ladder with a start-up current, the CLAMP drive with its own threshold, and a shunt from VSTORE to ground |
 | load_switch | cells/load_switch.spice | 460 um PMOS switch from VSTORE to VOUT and its driver |
