@@ -70,7 +70,10 @@ Stage-0 park
    ========  ======================  ==========  ===========================================================
 
    The detector's sources sit on a1 and b1, which stay at or above ground, and its gates take the other node, so it conducts only while the two differ. The pins were tried first (gates on RFP and RFN, sources on ground): their crest is 0.4 V at -10 dBm with VSTORE at 1.45 V and rfon stayed at 1.43 V at tt. A pull-up on rfon from V1 instead of VSTORE took 3.5 us to trip the inverter at tt and never tripped it at ss_cold, and a pull-up gated by the stage-0 nodes was as strong under the carrier as without it. With a 1 um detector and a 0.42/10 pull-up, rfon fell only to 1.39 V at fs 85 C.
-   The cost under the carrier: at tt with the emf fixed as above and the gates at -0.30 V, 54.87% with the park path and 54.90% without, with 0.02 dB less delivered power. Layout: the path is drawn on the axis below stage 2, the detector as an interdigitated pair like the stage pairs, the two park switches as one two-finger device with g0a and g0b on its outer strips, the pfets in a V1 well and a VSTORE well of their own. The cell grows to 13,253 um2. Run: `make layout DRAWN=rectifier`, then `signoff run signoff/rectifier.toml --only drc,lvs`.
+   Layout: the path is drawn on the axis below stage 2, the detector as an interdigitated pair like the stage pairs, the two park switches as one two-finger device with g0a and g0b on its outer strips, the pfets in a V1 well and a VSTORE well of their own. The cell grows to 13,253 um2. Run: `make layout DRAWN=rectifier`, then `signoff run signoff/rectifier.toml --only drc,lvs`.
+
+Park detector's cost at ff_hot
+   With the emf fixed at 0.239045 V and the gates started at -0.34 V (as the pce testbench starts them), the extracted core reads 54.37% at -10.08 dBm delivered at tt against 54.45% at -10.03 dBm without the park path, and 56.44% at -10.04 dBm at ff_hot against 57.02% at -9.95 dBm. The same ff_hot run with the detector pair taken out of the extracted netlist reads 56.93% at -9.98 dBm, so the pair carries about 0.5 of the 0.6 points there. A pair of 0.5 um length, twice as slow, read 55.92% and no longer parked at fs 85 C, so its gate capacitance across a1 and b1, not its leakage, is the loss. The pce search gives 54.76% at tt, 46.73% at ss_cold and 56.33% at ff_hot (`signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot -j 3`), against 54.46% at tt and 56.8% at ff_hot before. The path is therefore not free at ff_hot; a smaller pair needs a weaker pull-up on rfon than one 0.42/20 device, the longest length that the kit's models bin. Runs: plain ngspice on the extracted core, as in the equilibrium entry above.
 
 Stage 1 held apart after the park
    At ff_hot the park leaves a1 at 0.46 V and b1 at ground, and the two meet only about 11 us later, through the leakage of the 2 pF couplers. The detector reads the difference as a carrier, rfon is pulled low, and the pull-up's current flows through the detector until a1 and b1 meet, which is why the own current 10 us after the carrier reads 2.91 uA at ff_hot against 2.46 uA at rest. When rfon rises again, park is kicked a second time with the gates already at V1. Run: plain ngspice on the extracted core at ff_hot, the iq carrier case with a 20.5 us record.
