@@ -6,9 +6,28 @@ xcb0b g0b rfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 5/0.35: only the stage-1 gate leakage to hold, normal vt so it cannot beat the pull-ups at rest
 xmc0a g0a g0b gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=0.58 ps=0.58
 xmc0b g0b g0a gnd v1 sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=0.58 ps=0.58
-* 0.42/4 pull-ups park the stage-1 gates at v1 with rf off, so the stack does not conduct
+* 0.42/4 pull-ups hold the stage-1 gates at v1 while the chip powers up without rf
 xmu0a v1 gnd g0a v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmu0b v1 gnd g0b v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+
+* stage-0 park
+* pumped gates keep their charge when the carrier stops, and the stack then conducts from vstore.
+* the detector pair holds rfon low while a1 and b1 swing. at the carrier's end rfoff falls, the kick
+* cap takes park below ground, and the park switches pull g0a and g0b back to v1.
+* 8 um: a1 - b1 peaks near 0.55 v at fs 85 c with vstore at 1.45 v and the gates pumped
+xmda rfon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=4.66 ps=4.66
+xmdb rfon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=4.66 ps=4.66
+* 0.42/20 holds rfon at vstore with rf off and loses to the detector under rf
+xmlift rfon gnd vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xminp rfoff rfon vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xminn rfoff rfon gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* 5 x 5 um, about ten times the rest of park, so most of rfoff's fall reaches it
+xckick park rfoff sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 0.42/4 brings park back to v1 over hundreds of microseconds, and clips it when the carrier returns
+xmrest v1 gnd park v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* 2/0.3: with park below ground they return g0a and g0b to v1 within 0.5 us at every corner
+xmpa v1 park g0a v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * stage 1, gnd to v1
 * 2 pf couplers: 58 fc a cycle at 52 ua gives 30 mv droop; four 16 um units, as the kit's mim is 30 um at most
