@@ -16,12 +16,15 @@ vddt vddt 0 0
 * vout carries no sensor: above the trip the switch would add it to rload
 * and cycle the storage, so the efficiency would not settle
 
-* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_start.spice)
-.ic v(vstore)={vinit} v(xdut.v1)={vinit/2} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
+* storage, v1 and the stage-0 gates start where the search puts them (benches/pce_search.spice)
+.ic v(vstore)={vinit} v(xdut.v1)={v1init} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
+bv1 v1 0 v=v(xdut.v1)
+bbias bias 0 v=(v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
 
 * the record grows with the load, which sets the settling of the storage node. at
-* 100 kohm the storage has settled by 1.1 us, after the dip where pg first rises
-vstop stop 0 {min(400n + rload*12p, 1.2u)}
+* 100 kohm the storage has settled by 1.1 us, after the dip where pg first rises. at
+* least 700 ns, so that the bias drift is read over 230 ns past the couplers' re-bias
+vstop stop 0 {min(max(700n, 400n + rload*12p), 1.2u)}
 
 * time step: at 100 kohm the figure is vrect, a dc level with 0.5 v of margin, and 20 ps
 * keeps its search within the cpu limit of a run; efficiencies keep 10 ps

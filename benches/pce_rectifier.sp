@@ -13,10 +13,11 @@ vinn rfn_ext rfn 0
 xdut rfp rfn vstore v1 0 0 rectifier
 rload vstore 0 {rload}
 
-* storage, v1 and the stage-0 gates start at their pumped levels (benches/pce_start.spice)
-.ic v(vstore)={vinit} v(v1)={vinit/2} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
+* storage, v1 and the stage-0 gates start where the search puts them (benches/pce_search.spice)
+.ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
+bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 
-vstop stop 0 {400n + rload*12p}
+vstop stop 0 {max(700n, 400n + rload*12p)}
 vtstep tstep 0 10p
 
 .include benches/pce_start.spice

@@ -1,10 +1,16 @@
-* delivered-power search shared by the efficiency testbenches. the deck supplies the nodes
-* rfp, rfn and vstore, the probes vinp and vinn, the sources stop (s) and tstep (s), the
-* amplitude parameter amp, and an .ic of vstore, v1 and the stage-0 gates from vinit and vgate
-* (benches/pce_start.spice)
+* delivered-power and stage-0 bias search shared by the efficiency testbenches
+*
+* the deck supplies the nodes rfp, rfn, vstore, v1 and bias (the mean of the two stage-0 gates),
+* the probes vinp and vinn, the sources stop and tstep, the parameters amp, pin_dbm and rload,
+* and an .ic of vstore, v1 and both gates from vinit, v1init and vgate (benches/pce_start.spice).
+* each transient takes one step of the emf amplitude towards pin_dbm delivered and one of the
+* gates' start towards the level where their drift changes sign, and restarts vstore and v1
+* where the last one ended. the first run that meets both is the figure, and writes pce.dat.
+* with fixed_amplitude set, amp is kept (benches/bias_search.spice, which has the outputs)
 
-* target as a node voltage, so the control block can read it
 vtarget target 0 {pin_dbm}
+vamplitude amplitude 0 {amp}
+vgatestart gatestart 0 {vgate}
 
 .control
 set wr_singlescale
@@ -19,12 +25,28 @@ set tstep = "$&tstep"
 let from = stop - 20/900e6
 set from = "$&from"
 
-* search on the emf amplitude in db: secant steps until the target is bracketed,
-* then false position inside the bracket, halving the weight of an end that stays
-* (illinois), because delivered power can jump where the rectifier turns on.
-* the first slope is 1.4 db per db, not 1: the input resistance falls as the
-* amplitude grows. loop state lives in shell variables because every reset opens a new plot
-let first = 20*log10(sqrt(8*50*1e-3*10^($target_dbm/10)/0.7))
+* drift between two 20-cycle windows, the measuring window and one from 450 ns, after the
+* couplers' re-bias that follows every start (about 0.3 mv/us of false drift at 300 ns, tt)
+let early_from = 450n
+set early_from = "$&early_from"
+let early_to = early_from + 20/900e6
+set early_to = "$&early_to"
+let span = from - early_from
+set span = "$&span"
+if span lt 100n
+  echo "search: the record of $tstop s leaves less than 100 ns between the drift windows"
+  quit 1
+end
+
+* power search on the emf amplitude in db: secant steps until the target is bracketed, then
+* false position inside the bracket, halving the weight of an end that stays (illinois),
+* because delivered power can jump where the rectifier turns on. the first slope is 1.4 db
+* per db, not 1: the input resistance falls as the amplitude grows
+if $?fixed_amplitude
+  let first = 20*log10(v(amplitude))
+else
+  let first = 20*log10(sqrt(8*50*1e-3*10^($target_dbm/10)/0.7))
+end
 set amp_db = "$&first"
 set last_db = 0
 set last_err = 0
@@ -35,75 +57,220 @@ set high_db = 0
 set low_err = 0
 set high_err = 0
 set side = 0
+
+* bias search on the gates' start over the amplitude, whose equilibrium follows the swing:
+* the same secant and illinois steps on the drift, which falls as the start deepens. the
+* first slope is a guess of 0.1 mv/us per mv, and no step moves the start by more than 0.15 v
+let first = v(gatestart)/10^($amp_db/20)
+set gate_x = "$&first"
+set last_x = 0
+set last_drift = 0
+set have_deep = 0
+set have_shallow = 0
+set deep_x = 0
+set shallow_x = 0
+set deep_v = 0
+set shallow_v = 0
+set deep_db = 0
+set shallow_db = 0
+set deep_drift = 0
+set shallow_drift = 0
+set bias_side = 0
+
+* a drift within 0.1 mv/us leaves the gates within about 1 mv of their equilibrium at tt,
+* where the efficiency moves by 0.03 points a millivolt (doc/design_notes.rst, Testbenches)
+set drift_tolerance = 0.1
+
 set count = 0
 set done = 0
-while $count lt 14
+while $count lt 12
   let amp_v = 10^($amp_db/20)
   set amp_v = "$&amp_v"
+  let gate_v = $gate_x*$amp_v
+  set gate_v = "$&gate_v"
   alterparam amp = $amp_v
+  alterparam vgate = $gate_v
+  if $count gt 0
+    alterparam vinit = $vstore_end
+    alterparam v1init = $v1_end
+  end
   reset
   tran $tstep $tstop 0 $tstep
   let pw = v(rfp)*i(vinp) + v(rfn)*i(vinn)
   meas tran pin_w avg pw from=$from to=$tstop
-  let err = 10*log10(pin_w/1e-3) - $target_dbm
-  set err = "$&err"
-  echo "search step $count amp $amp_v err $err"
-  if abs($err) lt 0.05
-    set done = 1
-    break
-  end
-  if $err lt 0
-    if $side eq -1
-      let half = $high_err/2
-      set high_err = "$&half"
-    end
-    set low_db = $amp_db
-    set low_err = $err
-    set have_low = 1
-    set side = -1
+  meas tran bias_late avg v(bias) from=$from to=$tstop
+  meas tran bias_early avg v(bias) from=$early_from to=$early_to
+  meas tran vstore_late avg v(vstore) from=$from to=$tstop
+  meas tran vstore_early avg v(vstore) from=$early_from to=$early_to
+  meas tran v1_late avg v(v1) from=$from to=$tstop
+  meas tran v1_early avg v(v1) from=$early_from to=$early_to
+  let drift = 1e-3*(bias_late - bias_early)/$span
+  set drift = "$&drift"
+  set vstore_end = "$&vstore_late"
+  set v1_end = "$&v1_late"
+  if $?fixed_amplitude
+    set err = 0
   else
-    if $side eq 1
-      let half = $low_err/2
-      set low_err = "$&half"
-    end
-    set high_db = $amp_db
-    set high_err = $err
-    set have_high = 1
-    set side = 1
+    let err = 10*log10(pin_w/1e-3) - $target_dbm
+    set err = "$&err"
   end
-  let bracketed = $have_low * $have_high
-  if bracketed eq 1
-    let next = $low_db - $low_err*($high_db - $low_db)/($high_err - $low_err)
+  echo "search step $count amp $amp_v gate start $gate_v bias $&bias_late drift $drift mv/us err $err db"
+  * the bias is found where the drift is within its tolerance, or where a start within 1 mv
+  * of this one drifted the other way
+  set found = 0
+  if abs($drift) lt $drift_tolerance
+    set found = 1
+  end
+  if $drift gt 0
+    let apart = abs($gate_v - $shallow_v)
+    let amp_apart = abs($amp_db - $shallow_db)
+    let other = $have_shallow
   else
-    if $count eq 0
-      let slope = 1.4
-    else
-      let slope = ($err - $last_err)/($amp_db - $last_db)
-      if slope lt 0.3
-        let slope = 0.3
+    let apart = abs($gate_v - $deep_v)
+    let amp_apart = abs($amp_db - $deep_db)
+    let other = $have_deep
+  end
+  if other eq 1
+    if apart lt 1m
+      if amp_apart lt 0.1
+        set found = 1
       end
     end
-    let step = -$err/slope
-    if step gt 3
-      let step = 3
-    end
-    if step lt -3
-      let step = -3
-    end
-    let next = $amp_db + step
   end
+  if abs($err) lt 0.05
+    if $found eq 1
+      set done = 1
+      break
+    end
+  end
+
+  * amplitude
+  if $?fixed_amplitude
+    let next = $amp_db
+  else
+    if $err lt 0
+      if $side eq -1
+        let half = $high_err/2
+        set high_err = "$&half"
+      end
+      set low_db = $amp_db
+      set low_err = $err
+      set have_low = 1
+      set side = -1
+    else
+      if $side eq 1
+        let half = $low_err/2
+        set low_err = "$&half"
+      end
+      set high_db = $amp_db
+      set high_err = $err
+      set have_high = 1
+      set side = 1
+    end
+    let bracketed = $have_low * $have_high
+    if bracketed eq 1
+      let next = $low_db - $low_err*($high_db - $low_db)/($high_err - $low_err)
+    else
+      if $count eq 0
+        let slope = 1.4
+      else
+        let slope = ($err - $last_err)/($amp_db - $last_db)
+        if slope lt 0.3
+          let slope = 0.3
+        end
+      end
+      let step = -$err/slope
+      if step gt 3
+        let step = 3
+      end
+      if step lt -3
+        let step = -3
+      end
+      let next = $amp_db + step
+    end
+  end
+
+  * bias, in volts of start over volts of emf
+  if $drift gt 0
+    if $bias_side eq 1
+      let half = $shallow_drift/2
+      set shallow_drift = "$&half"
+    end
+    set deep_x = $gate_x
+    set deep_v = $gate_v
+    set deep_db = $amp_db
+    set deep_drift = $drift
+    set have_deep = 1
+    set bias_side = 1
+  else
+    if $bias_side eq -1
+      let half = $deep_drift/2
+      set deep_drift = "$&half"
+    end
+    set shallow_x = $gate_x
+    set shallow_v = $gate_v
+    set shallow_db = $amp_db
+    set shallow_drift = $drift
+    set have_shallow = 1
+    set bias_side = -1
+  end
+  let bracketed = $have_deep * $have_shallow
+  if bracketed eq 1
+    let next_x = $deep_x - $deep_drift*($shallow_x - $deep_x)/($shallow_drift - $deep_drift)
+  else
+    let slope = -100*$amp_v
+    if $count gt 0
+      let secant = ($drift - $last_drift)/($gate_x - $last_x)
+      if secant lt 0
+        let slope = secant
+      end
+    end
+    let step = -$drift/slope
+    let limit = 0.15/$amp_v
+    if step gt limit
+      let step = limit
+    end
+    if step lt -limit
+      let step = -limit
+    end
+    let next_x = $gate_x + step
+  end
+
   set last_db = $amp_db
   set last_err = $err
   set amp_db = "$&next"
+  set last_x = $gate_x
+  set last_drift = $drift
+  set gate_x = "$&next_x"
   let count = $count + 1
   set count = "$&count"
 end
 
-* pce.dat is written only when the search met its target
+* figures only from a run that met both targets
 if $done eq 1
-  wrdata pce.dat v(rfp) i(vinp) v(rfn) i(vinn) v(vstore)
+  let steps = $count + 1
+  let bias_drift = $drift
+  let vstore_drift = 1e-3*(vstore_late - vstore_early)/$span
+  let v1_drift = 1e-3*(v1_late - v1_early)/$span
+  echo "search_steps = $&steps"
+  echo "bias_v = $&bias_late"
+  echo "bias_start_v = $gate_v"
+  echo "bias_drift_mv_per_us = $&bias_drift"
+  echo "vstore_drift_mv_per_us = $&vstore_drift"
+  echo "v1_drift_mv_per_us = $&v1_drift"
+  if $?fixed_amplitude
+    meas tran vrect_window avg v(vstore) from=$from to=$tstop
+    echo "result pdel $&pin_w"
+    echo "result vrect $&vrect_window"
+    echo "result bias $&bias_late"
+    echo "result bias_drift $&bias_drift"
+    echo "result vstore_drift $&vstore_drift"
+    echo "result v1_drift $&v1_drift"
+  else
+    wrdata pce.dat v(rfp) i(vinp) v(rfn) i(vinn) v(vstore)
+  end
 else
-  echo "search did not reach the delivered power"
+  echo "search did not reach the delivered power and the bias equilibrium in 12 steps"
 end
 rusage totalcputime
 .endc

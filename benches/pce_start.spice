@@ -1,7 +1,7 @@
-* storage, v1 and the stage-0 gates start at their pumped levels. the gates settle with their
-* crests at ground, so their dc is minus their own swing, which is about 0.85 of each pin's
-* half-swing (0.34 v at 0.8 v differential, ss_cold). the pin swing is estimated from the
-* target power into the 3.2 kohm that the pins read at -10 dbm. from rest the stage-0 pair,
-* in weak inversion at these swings, takes hundreds of microseconds to pump them there
+* first estimates of the starts, from the target power: storage at the level that the load would
+* take at 50%, v1 at half of it, and the stage-0 gates at minus 0.85 of the pin half-swing into
+* the 3.2 kohm that the pins read at -10 dbm. the search moves the gates to their own equilibrium
+* and restarts storage and v1 from the levels that each run ends at
 .param vinit={sqrt(0.5e-3*pwr(10, pin_dbm/10)*rload)}
+.param v1init={vinit/2}
 .param vgate={-0.85*sqrt(2e-3*pwr(10, pin_dbm/10)*3200)/2}
