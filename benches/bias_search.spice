@@ -8,8 +8,9 @@
 * vinit, v1init and vgate (benches/pce_start.spice).
 *
 * each run restarts vstore and v1 where the last one ended and moves the gates' start, until
-* the gates drift by less than 0.1 mv/us from 450 ns to the end of the record, or a start within
-* 1 mv of this one drifted the other way. from that run's last 20 carrier cycles it prints, once:
+* the gates drift by less than 0.1 mv/us from 450 ns to the end of the record, or the line
+* through this run and the last one that drifted the other way crosses zero within 1 mv of this
+* run's start. from that run's last 20 carrier cycles it prints, once:
 *   result pdel          delivered power, w
 *   result vrect         mean vstore, v
 *   result bias          mean of the two gates, v

@@ -59,8 +59,10 @@ set high_err = 0
 set side = 0
 
 * bias search on the gates' start over the amplitude, whose equilibrium follows the swing:
-* the same secant and illinois steps on the drift, which falls as the start deepens. the
-* first slope is a guess of 0.1 mv/us per mv, and no step moves the start by more than 0.15 v
+* the same secant and illinois steps on the drift, which falls as the start deepens near the
+* equilibrium but has a hump above it. the first slope is a guess of 0.1 mv/us per mv, a
+* secant of the wrong sign keeps the guess and grows the step by half, and no step moves the
+* start by more than 0.15 v
 let first = v(gatestart)/10^($amp_db/20)
 set gate_x = "$&first"
 set last_x = 0
@@ -73,6 +75,8 @@ set deep_v = 0
 set shallow_v = 0
 set deep_db = 0
 set shallow_db = 0
+set deep_true = 0
+set shallow_true = 0
 set deep_drift = 0
 set shallow_drift = 0
 set bias_side = 0
@@ -115,23 +119,27 @@ while $count lt 12
     set err = "$&err"
   end
   echo "search step $count amp $amp_v gate start $gate_v bias $&bias_late drift $drift mv/us err $err db"
-  * the bias is found where the drift is within its tolerance, or where a start within 1 mv
-  * of this one drifted the other way
+  * the bias is found where the drift is within its tolerance, or where the line through this
+  * run and the last one that drifted the other way, at an amplitude within 0.1 db, crosses
+  * zero within 1 mv of this start
   set found = 0
   if abs($drift) lt $drift_tolerance
     set found = 1
   end
   if $drift gt 0
-    let apart = abs($gate_v - $shallow_v)
-    let amp_apart = abs($amp_db - $shallow_db)
     let other = $have_shallow
+    let other_v = $shallow_v
+    let other_drift = $shallow_true
+    let amp_apart = abs($amp_db - $shallow_db)
   else
-    let apart = abs($gate_v - $deep_v)
-    let amp_apart = abs($amp_db - $deep_db)
     let other = $have_deep
+    let other_v = $deep_v
+    let other_drift = $deep_true
+    let amp_apart = abs($amp_db - $deep_db)
   end
   if other eq 1
-    if apart lt 1m
+    let correction = abs($drift*(other_v - $gate_v)/(other_drift - $drift))
+    if correction lt 1m
       if amp_apart lt 0.1
         set found = 1
       end
@@ -200,6 +208,7 @@ while $count lt 12
     set deep_v = $gate_v
     set deep_db = $amp_db
     set deep_drift = $drift
+    set deep_true = $drift
     set have_deep = 1
     set bias_side = 1
   else
@@ -211,6 +220,7 @@ while $count lt 12
     set shallow_v = $gate_v
     set shallow_db = $amp_db
     set shallow_drift = $drift
+    set shallow_true = $drift
     set have_shallow = 1
     set bias_side = -1
   end
@@ -219,13 +229,19 @@ while $count lt 12
     let next_x = $deep_x - $deep_drift*($shallow_x - $deep_x)/($shallow_drift - $deep_drift)
   else
     let slope = -100*$amp_v
+    let grow = 0
     if $count gt 0
       let secant = ($drift - $last_drift)/($gate_x - $last_x)
       if secant lt 0
         let slope = secant
+      else
+        let grow = 1.5*abs($gate_x - $last_x)
       end
     end
     let step = -$drift/slope
+    if abs(step) lt grow
+      let step = grow*step/abs(step)
+    end
     let limit = 0.15/$amp_v
     if step gt limit
       let step = limit
