@@ -11,6 +11,8 @@
 vtarget target 0 {pin_dbm}
 vamplitude amplitude 0 {amp}
 vgatestart gatestart 0 {vgate}
+vstorestart storestart 0 {vinit}
+vv1start v1start 0 {v1init}
 
 .control
 set wr_singlescale
@@ -24,6 +26,10 @@ let tstep = v(tstep)
 set tstep = "$&tstep"
 let from = stop - 20/900e6
 set from = "$&from"
+let first_vstore = v(storestart)
+set first_vstore = "$&first_vstore"
+let first_v1 = v(v1start)
+set first_v1 = "$&first_v1"
 
 * drift between two 20-cycle windows, the measuring window and one from 450 ns, after the
 * couplers' re-bias that follows every start (about 0.3 mv/us of false drift at 300 ns, tt)

@@ -132,5 +132,20 @@ test search-3.2 {record too short to read the drift} -body {
         [expr {[string match "*leaves less than 100 ns*" [dict get $result output]] ? {} : {no message}}]
 } -result {}
 
+# from 0.3708 v towards -0.3 v at 2 /us, within 10 mv after ln(67.08)/2e6 s plus the 5 ns filter
+test settle-1.1 {time from rest to within 10 mv of the equilibrium} -body {
+    check [run_case settle] {
+        settle_us 2.108 0.01
+        bias_equilibrium_v -0.3 0.001
+        bias_rest_v 0.37081 0.0001
+    }
+} -result {}
+
+test settle-1.2 {not within 10 mv after 11 us: 11 us and a line that says so} -body {
+    set result [run_case settle_capped]
+    concat [check $result {settle_us 11 0}] \
+        [expr {[string match "*not within 10 mv*" [dict get $result output]] ? {} : {no message}}]
+} -result {}
+
 file delete -force $work
 cleanupTests

@@ -1,0 +1,31 @@
+bias_settle: stage-0 bias from rest to within 10 mv of its equilibrium, rectifier alone
+
+.include benches/rf_network.spice
+.include cells/rectifier.spice
+
+.param amp=0.5
+vemf emf 0 sin(0 {amp} 900meg)
+xnet emf rfp_ext rfn_ext rf_network
+vinp rfp_ext rfp 0
+vinn rfn_ext rfn 0
+
+* clamp gate on ground, as the limiter holds it below its threshold
+xdut rfp rfn vstore v1 0 0 rectifier
+rload vstore 0 {rload}
+
+.ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
+bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
+
+* the gates' mean through 5 ns of filter, so that the stop condition does not trip on the carrier
+rfilter bias biasavg 5k
+cfilter biasavg 0 1p
+
+vstop stop 0 {max(700n, 400n + rload*12p)}
+vtstep tstep 0 10p
+
+.include benches/pce_start.spice
+
+.include benches/pce_search.spice
+
+.include benches/bias_settle_run.spice
+.end

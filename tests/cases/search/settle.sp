@@ -1,0 +1,10 @@
+search case: from rest at 0.371 v to within 10 mv of -0.3 v at 2 /us takes 2.10 us
+.param pin_dbm=-10 rload=11000 rate=2e6 amp=0.5 veq=-0.3
+vstop stop 0 700n
+.include toy.spice
+rfilter bias biasavg 5k
+cfilter biasavg 0 1p
+.include benches/pce_start.spice
+.include benches/pce_search.spice
+.include benches/bias_settle_run.spice
+.end
