@@ -7,7 +7,8 @@
 * parameters amp, pin_dbm and rload, and an .ic of vstore, v1 and both gates from the parameters
 * vinit, v1init and vgate (benches/pce_start.spice).
 *
-* each run restarts vstore and v1 where the last one ended and moves the gates' start, until
+* each run restarts vstore and v1 where the last one ended, and runs after the first stop at
+* 600 ns when stop is longer. each run moves the gates' start, until
 * the gates drift by less than 0.1 mv/us from 450 ns to the end of the record, or the line
 * through this run and the last one that drifted the other way crosses zero within 1 mv of this
 * run's start. from that run's last 20 carrier cycles it prints, once:

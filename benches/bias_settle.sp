@@ -20,7 +20,7 @@ bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 rfilter bias biasavg 5k
 cfilter biasavg 0 1p
 
-vstop stop 0 {max(700n, 400n + rload*12p)}
+vstop stop 0 {max(600n, 400n + rload*12p)}
 vtstep tstep 0 10p
 
 .include benches/pce_start.spice

@@ -23,8 +23,9 @@ bbias bias 0 v=(v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
 
 * the record grows with the load, which sets the settling of the storage node. at
 * 100 kohm the storage has settled by 1.1 us, after the dip where pg first rises. at
-* least 700 ns, so that the bias drift is read over 230 ns past the couplers' re-bias
-vstop stop 0 {min(max(700n, 400n + rload*12p), 1.2u)}
+* least 600 ns, so that the bias drift is read over 130 ns past the couplers' re-bias. the
+* search's later runs restart the storage near its level and stop at 600 ns
+vstop stop 0 {min(max(600n, 400n + rload*12p), 1.2u)}
 
 * time step: at 100 kohm the figure is vrect, a dc level with 0.5 v of margin, and 20 ps
 * keeps its search within the cpu limit of a run; efficiencies keep 10 ps

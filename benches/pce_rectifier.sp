@@ -17,7 +17,7 @@ rload vstore 0 {rload}
 .ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
 bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 
-vstop stop 0 {max(700n, 400n + rload*12p)}
+vstop stop 0 {max(600n, 400n + rload*12p)}
 vtstep tstep 0 10p
 
 .include benches/pce_start.spice

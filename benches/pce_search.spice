@@ -264,6 +264,20 @@ while $count lt 12
   set last_x = $gate_x
   set last_drift = $drift
   set gate_x = "$&next_x"
+
+  * runs after the first restart vstore and v1 near their levels, so they need no longer
+  * record than the drift windows do
+  if $count eq 0
+    let restart = 600n
+    if $tstop lt 600n
+      let restart = $tstop
+    end
+    set tstop = "$&restart"
+    let from = $tstop - 20/900e6
+    set from = "$&from"
+    let span = $from - $early_from
+    set span = "$&span"
+  end
   let count = $count + 1
   set count = "$&count"
 end
