@@ -9,8 +9,8 @@
 
 .control
 set tstep = 10p
-set tstop = 700n
-let from = 700n - 20/900e6
+set tstop = 600n
+let from = 600n - 20/900e6
 set from = "$&from"
 let early_to = 450n + 20/900e6
 set early_to = "$&early_to"
@@ -62,7 +62,7 @@ set bias_runs = 0
 set bound = 0
 set count = 0
 set done = 0
-while $count lt 10
+while $count lt 8
   let amp_v = sqrt(8*50*1e-3*10^($power/10))
   set amp_v = "$&amp_v"
   alterparam amp = $amp_v
@@ -262,7 +262,7 @@ else
     echo "net_current_ua = $current"
     echo "bias_v = $bias_end"
   else
-    echo "sens: no power found with zero net current and the bias at its equilibrium in 10 runs"
+    echo "sens: no power found with zero net current and the bias at its equilibrium in 8 runs"
   end
 end
 rusage totalcputime
