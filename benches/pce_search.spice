@@ -184,11 +184,22 @@ while $count lt 12
     let bracketed = $have_low * $have_high
     if bracketed eq 1
       let next = $low_db - $low_err*($high_db - $low_db)/($high_err - $low_err)
-    else
-      if $count eq 0
-        let slope = 1.4
-      else
-        let slope = ($err - $last_err)/($amp_db - $last_db)
+
+      * the delivered power moves with the bias too, so an end of the bracket can go stale:
+      * where false position no longer moves the amplitude, the bracket is dropped
+      if abs(next - $amp_db) lt 0.005
+        set have_low = 0
+        set have_high = 0
+        set side = 0
+        let bracketed = 0
+      end
+    end
+    if bracketed eq 0
+      let slope = 1.4
+      if $count gt 0
+        if abs($amp_db - $last_db) gt 0.001
+          let slope = ($err - $last_err)/($amp_db - $last_db)
+        end
         if slope lt 0.3
           let slope = 0.3
         end
