@@ -84,12 +84,12 @@ while $count lt 8
   set bias_end = "$&bias_late"
   echo "sens step $count power $power dbm gate start $gate_v bias $bias_end drift $drift mv/us net $current ua"
 
-  * bias found: drift within 2 mv/us, or the line through this run and the last one at this
+  * bias found: drift within 4 mv/us, or the line through this run and the last one at this
   * power that drifted the other way crosses zero within 3 mv of this start. with the storage
-  * held at the trip the drift read from one start scatters by several mv/us, and the net
-  * current moves by only about 0.1 ua per mv of bias (tt)
+  * held at the trip the drift read from one start scatters by several mv/us, about 2 mv/us
+  * per mv of start, and the net current moves by only about 0.1 ua per mv of bias (tt)
   set found = 0
-  if abs($drift) lt 2
+  if abs($drift) lt 4
     set found = 1
   end
   if $drift gt 0
