@@ -21,7 +21,7 @@
 * and the name = value lines search_steps, bias_v, bias_start_v, bias_drift_mv_per_us,
 * vstore_drift_mv_per_us and v1_drift_mv_per_us. that run stays the current plot, with its
 * window in the variables from and tstop, for a later .control block. without convergence in
-* 12 runs it prints a line that says so and no result; either way it ends with rusage
+* 14 runs it prints a line that says so and no result; either way it ends with rusage
 * totalcputime. a record too short for the drift windows stops ngspice with exit code 1
 
 .control

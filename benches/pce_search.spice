@@ -93,7 +93,7 @@ set drift_tolerance = 0.1
 
 set count = 0
 set done = 0
-while $count lt 12
+while $count lt 14
   let amp_v = 10^($amp_db/20)
   set amp_v = "$&amp_v"
   let gate_v = $gate_x*$amp_v
@@ -317,7 +317,7 @@ if $done eq 1
     wrdata pce.dat v(rfp) i(vinp) v(rfn) i(vinn) v(vstore)
   end
 else
-  echo "search did not reach the delivered power and the bias equilibrium in 12 steps"
+  echo "search did not reach the delivered power and the bias equilibrium in 14 steps"
 end
 rusage totalcputime
 .endc

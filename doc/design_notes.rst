@@ -16,7 +16,16 @@ Open-circuit voltage too close to the trip
    With 0.15 um PMOS the no-load VSTORE at -10 dBm available settled at 1.34 V at tt and 1.14 V at ff_hot, within 90 mV of the planned rising trips, because reverse conduction of the statically biased PMOS grows with VSTORE. A pgtime run would then have depended on the last tens of millivolts of a slow exponential. The PMOS length was raised to 0.2 um, which lifted the open-circuit VSTORE to 1.46 V at tt, 1.60 V at ss_cold and 1.32 V at ff_hot for 2 to 4 points of efficiency.
 
 Stage-0 bias pumps slowly from rest
-   At -10 dBm the stage-0 clamp pair (pfet_01v8, 5/0.35) sees only about 0.7 V between its gate and source at the crests, so it works in weak inversion and pumps the gate nodes g0a and g0b from rest at about 2 mV/us at ss_cold and 7 mV/us at tt. Their equilibrium, with the crests at ground, is a DC level of about -VSTORE/2 (-0.35 V at ss_cold, 0.703 V on VSTORE), which takes hundreds of microseconds to reach. A plain ngspice run of the schematic harvester at ss_cold, fixed at the amplitude found for -10 dBm delivered, read 40.2% after 0.5 us and 40.9% after 8 us from rest. Started at the equilibrium, the same point read 45.1%, with g0a's crest at +3 mV and VSTORE steady within 1 mV after 0.5 us. The efficiency testbenches therefore start VSTORE, V1 and the stage-0 gates at their pumped levels by .ic, so that the figure is the steady state of the definition. pgtime and harvest start from rest, as a tag does. A faster stage-0 pump (a low-threshold pair or larger stage-0 couplers, with the RF-off leakage rechecked) is left for later work.
+   At -10 dBm the stage-0 clamp pair (pfet_01v8, 5/0.35) sees only about 0.7 V between its gate and source at the crests, so it works in weak inversion and pumps the gate nodes g0a and g0b from rest at about 2 mV/us at ss_cold and 7 mV/us at tt. Their equilibrium, with the crests at ground, is a DC level of about -VSTORE/2 (-0.35 V at ss_cold, 0.703 V on VSTORE), which takes hundreds of microseconds to reach. A plain ngspice run of the schematic harvester at ss_cold, fixed at the amplitude found for -10 dBm delivered, read 40.2% after 0.5 us and 40.9% after 8 us from rest. Started at the equilibrium, the same point read 45.1%, with g0a's crest at +3 mV and VSTORE steady within 1 mV after 0.5 us. The efficiency testbenches therefore start VSTORE, V1 and the stage-0 gates at their pumped levels by .ic, so that the figure is the steady state of the definition. That start was later replaced by a search for the gates' equilibrium (next entry). pgtime and harvest start from rest, as a tag does. A faster stage-0 pump (a low-threshold pair or larger stage-0 couplers, with the RF-off leakage rechecked) is left for later work.
+
+Efficiency at the bias's own equilibrium
+   The efficiency testbenches started the stage-0 gates at -0.34 V by .ic at -10 dBm, at every corner, and never looked at where they went. Searched to the level where their drift changes sign, the gates sit at -0.436 V at tt, -0.582 V at ss_cold and -0.305 V at ff_hot, and the efficiency at -10 dBm delivered into 11 kOhm reads 52.52% (54.46% before), 41.88% (46.37%) and 58.02% (56.77%) on the extracted core. The pair settles past the best bias, as the design review found (R17), and the largest loss is at ss_cold, where the gates settle deepest. At ff_hot the equilibrium lies above the old start and the efficiency rises. The specification's rows still hold with margin, and the efficiency goal of 55% at tt is missed. The bias's depth is a matter of the stage-0 coupling ratio and is not changed here. Runs: `signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot` before and after the search, at the same commit of the cells.
+
+Stage-0 equilibrium not resolved at a 10 ps step
+   The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so it sits at the level of the integrator's error. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps. At 10 ps, Gear integration, reltol 1e-4 and trtol 1 all keep the drift within 4 mV/us of the trapezoidal figure, Gear at 2.5 ps agrees with trapezoidal at 2.5 ps, and the waveforms are smooth (no slope above the carrier's 2.5 V/ns). The bias search at 2.5 ps ends near -0.63 V, where the search at 10 ps ends at -0.45 V, and the efficiency of the rectifier alone falls to about 45% in the 2.5 ps record against 52.1% at 10 ps. The testbenches keep 10 ps, because a 2.5 ps search would take four times the CPU of the 10 ps one, so their equilibrium is that of the 10 ps simulation and is not converged in time step. Runs: plain ngspice on copies of the pce_rectifier testbench's run folder at tt, with the time step changed.
+
+Reverse conduction at the trip with the bias at its equilibrium
+   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt, -11.18 dBm at ss_cold and @FF_SENS@ at ff_hot. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
 
 Layout: generators draw at the origin
    The kit's device generators reset the box and draw at the origin, and moving each new device swept up the ones drawn before (Magic's DRC reported that a MIM cap must be rectangular). The cell is now built away from the origin and each device is moved into place. Run: `make layout DRAWN=rectifier` with Magic's full DRC.
@@ -174,6 +183,24 @@ Loop gain at the storage node
 
 Runs over the 10-minute limit on the extracted core
    With both cells extracted, a carrier microsecond costs about 150 CPU-seconds at a 10 ps step and 56 at 30 ps. In a clean-clone CI run the -14 dBm search at 100 kOhm passed 13 minutes after four steps, and harvest from empty took 644 s. The -14 dBm point now steps at 20 ps, because its figure is VRECT, a DC level with 0.5 V of margin, while every efficiency keeps 10 ps. harvest from empty has nothing to precharge, so its carrier starts at 0.2 us instead of 1.5 us, and its record holds 9 us of carrier, where the first PG comes after about 3.3 us and a cycle takes about 1.8 us. pgtime and harvest from 0.9 V keep their timing (ramp end, relay and carrier at 1.0, 1.3 and 1.5 us).
+
+Stage-0 bias in its own steady state
+   Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, found by the testbench at each corner and printed as bias_v with its drift. benches/pce_search.spice runs one transient per step and moves two things in each: the emf amplitude towards the delivered power (secant, then Illinois false position, as before) and the start of the two stage-0 gates towards the level where their drift is zero (the same steps on the drift, in start volts over emf volts, because the equilibrium follows the swing). The drift is the change of the gates' mean between the 20 carrier cycles from 450 ns and the last 20 cycles. VSTORE and V1 start at their first estimates (benches/pce_start.spice) and from then on where the last run ended, and their drifts over the same span are printed as vstore_drift_mv_per_us and v1_drift_mv_per_us. A run is the figure once the delivered power is within 0.05 dB and the gates drift by less than 0.1 mV/us, or the line through this run and the last one that drifted the other way crosses zero within 1 mV of this run's start. The search stops after 14 runs without one, prints that it did not converge, and writes no pce.dat. benches/bias_search.spice is the same search at a fixed amplitude, for the model's fit points, and states what the deck must give and what it prints. tests/search.test runs both on a toy with a set equilibrium and set drifts.
+
+Tolerance of the bias search
+   Near the equilibrium at tt the efficiency moves by about 0.027 points per millivolt of bias (52.7% at -0.42 V and 51.9% at -0.45 V at fixed emf, design review R17), and the drift by 0.15 to 0.33 mV/us per millivolt (harvester at tt, steps of the search above). A drift within 0.1 mV/us then leaves the bias within 0.7 mV of its equilibrium, and the 1 mV line within 1 mV, 0.02 and 0.03 points. At ss_cold the drift changes faster with the level (about 0.7 mV/us per mV on the rectifier alone). A 3 us record on the rectifier alone from a start 3 mV off the equilibrium at tt (the first version of the search, below) moved the bias by 1.1 mV and kept the efficiency within 51.94 to 52.01%. Run: plain ngspice on a copy of the pce_rectifier run folder at tt.
+
+False drift after each start
+   The first search read the drift from about 270 ns of a 532 ns record. After every start the couplers re-bias, and at tt this moved the gates by about 0.3 mV/us in that window, so the search ended 3 mV from where a 3 us record from its level still drifted by +0.35 mV/us. The drift is now read from 450 ns. The first run of a search keeps the testbench's record, at least 600 ns, and the later runs, which restart VSTORE and V1 near their levels, stop at 600 ns. Run: plain ngspice on copies of the pce_rectifier run folder at tt.
+
+Searches that ran out of runs
+   On the rectifier alone at ss_cold the gates drifted by -0.14 mV/us from a start of -0.6267 V and by +0.94 mV/us from -0.6281 V, so no start within reach gave less than 0.1 mV/us and the search ran out of its 12 runs. The search now also takes a run whose line to the last opposite drift crosses zero within 1 mV of its start. At -14 dBm into 100 kOhm (20 ps step) the drift still scatters by about 1.5 mV/us within 3 mV of start, and the delivered power moves with the bias by up to 0.09 dB, so the amplitude's bracket went stale and the search again ran out of 12 runs. A bracket that no longer moves the amplitude is now dropped for a secant step, and the search has 14 runs. Runs: `signoff sim signoff/rectifier.toml pce_rectifier --corner ss_cold` and `signoff sim signoff/harvester.toml pce --corner tt --at pin_dbm=-14 --at rload=100000`.
+
+Bias settling from rest
+   bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet.
+
+Sensitivity with the bias at its equilibrium
+   sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. The search stops after 8 runs. Where the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
 
 Sequencer
 ---------

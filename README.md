@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924, and again on ad9ec17 and 1a16d29 with every figure the same. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). The efficiency testbenches start the stage-0 bias at its pumped equilibrium, so their figures are the steady state (doc/design_notes.rst, Rectifier).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924, and again on ad9ec17 and 1a16d29 with every figure the same. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). On that commit the efficiency testbenches started the stage-0 gates at -0.34 V by .ic. They now search the level where the gates' drift changes sign and take the figure there (doc/design_notes.rst, Testbenches): with `signoff sim signoff/harvester.toml pce`, not yet from a CI run, the efficiency at -10 dBm reads 52.52% at tt, 41.88% at ss_cold and 58.02% at ff_hot, and the efficiency goal of 55% at tt is missed.
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -124,9 +124,9 @@ Every command is a make target, run from the project root.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows, and the planted faults of the detector, stage 2 and the sequencer |
+| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2 and the sequencer |
 | signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, as project rows (schematic) |
-| signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, and the missing-via fault |
+| signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, the stage-0 bias's settling from rest (stretch), and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
 
 The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`). The testmode testbench runs the extracted core with the sequencer in Icarus, inside ngspice through its d_cosim model, and reads the trips from the counts shifted out on TDO in the deck itself. Its tester and reading are the included files benches/testmode_tester.spice and benches/testmode_read.spice, which tests/testmode.test also runs on set trips.
