@@ -129,15 +129,17 @@ while $count lt 8
       set have_high = 1
       set side = 1
     end
-    * a net current that stays negative and falls as the power rises has no zero above: the
-    * higher power is printed as a lower bound of the sensitivity
-    if $have_last eq 1
-      let rising = ($current - $last_current)*($power - $last_power)
-      if $current lt 0
-        if $last_current lt 0
-          if rising le 0
-            set bound = 1
-            break
+    * a net current that stays negative and falls as the power rises, with no positive current
+    * seen yet, has no zero above: the higher power is printed as a lower bound
+    if $have_high eq 0
+      if $have_last eq 1
+        let rising = ($current - $last_current)*($power - $last_power)
+        if $current lt 0
+          if $last_current lt 0
+            if rising le 0
+              set bound = 1
+              break
+            end
           end
         end
       end
