@@ -197,10 +197,13 @@ Searches that ran out of runs
    On the rectifier alone at ss_cold the gates drifted by -0.14 mV/us from a start of -0.6267 V and by +0.94 mV/us from -0.6281 V, so no start within reach gave less than 0.1 mV/us and the search ran out of its 12 runs. The search now also takes a run whose line to the last opposite drift crosses zero within 1 mV of its start. At -14 dBm into 100 kOhm (20 ps step) the drift still scatters by about 1.5 mV/us within 3 mV of start, and the delivered power moves with the bias by up to 0.09 dB, so the amplitude's bracket went stale and the search again ran out of 12 runs. A bracket that no longer moves the amplitude is now dropped for a secant step, and the search has 14 runs. Runs: `signoff sim signoff/rectifier.toml pce_rectifier --corner ss_cold` and `signoff sim signoff/harvester.toml pce --corner tt --at pin_dbm=-14 --at rload=100000`.
 
 Bias settling from rest
-   bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet.
+   bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet. At 10 ps the gates had reached 0.013 V at tt, 0.171 V at ss_cold and -0.127 V at ff_hot after 11 us, from 0.371 V towards -0.446, -0.618 and -0.345 V, so the stretch row reads 11 us, unmet, at every corner. At a finer step they would move much faster (see the time-step entry under Rectifier). Run: `signoff sim signoff/rectifier.toml bias_settle --corner tt,ss_cold,ff_hot`.
 
 Sensitivity with the bias at its equilibrium
-   sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. The search stops after 8 runs. Where the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
+   sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. The search stops after 8 runs. With the storage held, the drift read from one start scatters by several mV/us, so the bias counts as found within 4 mV/us or where the line to the last opposite drift crosses zero within 3 mV, which moves the net current by about 0.3 uA at tt. Where, before any positive current, the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
+
+CPU time of the bias search
+   The delivered-power search alone took one or two 532 ns runs at -10 dBm. With the bias searched in the same runs, a point takes 4 to 6 runs at the harvester's corners (600 ns each after the first), 4 to 10 on the rectifier alone, and the -14 dBm point more than 12 of its 20 ps runs. At the 150 CPU-seconds per carrier microsecond that the clean-clone CI run gave for the extracted core at 10 ps, a 6-run point costs about 9 minutes, close to the 10-minute limit of a run, and the five efficiency runs of signoff/harvester.toml about three times their earlier 10.6 minutes. bias_settle adds up to 11 us of the rectifier alone after its search, and sens a slow ramp and 5 to 8 runs of the whole harvester. Figures: `rusage totalcputime` of the runs above, on this machine shared with other work, so elapsed time and CPU time differ.
 
 Sequencer
 ---------
