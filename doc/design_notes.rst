@@ -25,7 +25,23 @@ Stage-0 equilibrium not resolved at a 10 ps step
    The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so it sits at the level of the integrator's error. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps. At 10 ps, Gear integration, reltol 1e-4 and trtol 1 all keep the drift within 4 mV/us of the trapezoidal figure, Gear at 2.5 ps agrees with trapezoidal at 2.5 ps, and the waveforms are smooth (no slope above the carrier's 2.5 V/ns). The bias search at 2.5 ps ends near -0.63 V, where the search at 10 ps ends at -0.45 V, and the efficiency of the rectifier alone falls to about 45% in the 2.5 ps record against 52.1% at 10 ps. The testbenches keep 10 ps, because a 2.5 ps search would take four times the CPU of the 10 ps one, so their equilibrium is that of the 10 ps simulation and is not converged in time step. Runs: plain ngspice on copies of the pce_rectifier testbench's run folder at tt, with the time step changed.
 
 Reverse conduction at the trip with the bias at its equilibrium
-   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt, -11.18 dBm at ss_cold and @FF_SENS@ at ff_hot. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
+   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
+
+Where the power goes at high load
+   At -10 dBm delivered at tt (extracted core, 10 ps, bias at its searched equilibrium) VSTORE sits at 1.37 V into 47 kOhm and 1.53 V into 100 kOhm, and the efficiency is 39.9% and 23.5%. The conduction power of each rectifier device (channel and junctions, from the current at every terminal over the last 20 carrier cycles) is given below as a share of the delivered power (100.1 and 100.2 uW). Into 47 kOhm the gates settle at -0.375 V, and the four PMOS take 46.7%, more than the load: their gates sit far below their sources, so they conduct backwards over part of each cycle. Into 100 kOhm the gates settle at +0.094 V, which nearly turns off the stage-1 PMOS, and the stage-2 PMOS take 55.1%, since their gates follow stage 1's nodes down to ground while VSTORE stands at 1.53 V. The stage-0 pair and the pull-ups take a few nanowatts, the RF clamp at most 0.07 uW. The rest is the other blocks' current from VSTORE. Runs: scratch copies of the pce testbench at rload 47000 and 100000 with a 0 V sense source on every terminal of the rectifier's devices, searched and then rerun once at the level found (plain ngspice on signoff's header for tt).
+
+   ==========================  ===============  ===============
+   share of delivered power    47 kOhm          100 kOhm
+   ==========================  ===============  ===============
+   load                        39.9%            23.5%
+   stage-1 PMOS a, b           13.0%, 12.2%     1.4%, 1.3%
+   stage-2 PMOS a, b           11.4%, 10.1%     28.2%, 26.8%
+   stage-1 NMOS a, b           2.0%, 2.0%       4.1%, 3.7%
+   stage-2 NMOS a, b           4.2%, 4.1%       3.3%, 3.0%
+   stage-0 pair, pull-ups      0.0%             0.0%
+   RF clamp                    0.0%             0.1%
+   other blocks                1.2%             4.7%
+   ==========================  ===============  ===============
 
 Layout: generators draw at the origin
    The kit's device generators reset the box and draw at the origin, and moving each new device swept up the ones drawn before (Magic's DRC reported that a MIM cap must be rectangular). The cell is now built away from the origin and each device is moved into place. Run: `make layout DRAWN=rectifier` with Magic's full DRC.
