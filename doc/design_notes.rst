@@ -22,7 +22,7 @@ Efficiency at the bias's own equilibrium
    The efficiency testbenches started the stage-0 gates at -0.34 V by .ic at -10 dBm, at every corner, and never looked at where they went. Searched to the level where their drift changes sign, the gates sit at -0.436 V at tt, -0.582 V at ss_cold and -0.305 V at ff_hot, and the efficiency at -10 dBm delivered into 11 kOhm reads 52.52% (54.46% before), 41.88% (46.37%) and 58.02% (56.77%) on the extracted core. The pair settles past the best bias, as the design review found (R17), and the largest loss is at ss_cold, where the gates settle deepest. At ff_hot the equilibrium lies above the old start and the efficiency rises. The specification's rows still hold with margin, and the efficiency goal of 55% at tt is missed. The bias's depth is a matter of the stage-0 coupling ratio and is not changed here. Runs: `signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot` before and after the search, at the same commit of the cells.
 
 Stage-0 equilibrium not resolved at a 10 ps step
-   The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so it sits at the level of the integrator's error. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps. At 10 ps, Gear integration, reltol 1e-4 and trtol 1 all keep the drift within 4 mV/us of the trapezoidal figure, Gear at 2.5 ps agrees with trapezoidal at 2.5 ps, and the waveforms are smooth (no slope above the carrier's 2.5 V/ns). The bias search at 2.5 ps ends near -0.63 V, where the search at 10 ps ends at -0.45 V, and the efficiency of the rectifier alone falls to about 45% in the 2.5 ps record against 52.1% at 10 ps. The testbenches keep 10 ps, because a 2.5 ps search would take four times the CPU of the 10 ps one, so their equilibrium is that of the 10 ps simulation and is not converged in time step. Runs: plain ngspice on copies of the pce_rectifier testbench's run folder at tt, with the time step changed.
+   The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so it sits at the level of the integrator's error. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps. At 10 ps, Gear integration, reltol 1e-4 and trtol 1 all keep the drift within 4 mV/us of the trapezoidal figure, Gear at 2.5 ps agrees with trapezoidal at 2.5 ps, and the waveforms are smooth (no slope above the carrier's 2.5 V/ns). With the time step set to 2.5 ps in a scratch copy of pce_rectifier, the search ends with the gates at -0.632 V at tt, where it ends at -0.451 V at 10 ps, and the rectifier alone reads 44.89% against 52.06% (`signoff sim` on a scratch configuration with that copy, tt). At ss_cold it ends at -0.779 V against -0.626 V, and the rectifier alone reads 34.64% against 40.30%, 4.6 points above the specification's 30%. The testbenches keep 10 ps, because a 2.5 ps search would take four times the CPU of the 10 ps one, so their equilibrium is that of the 10 ps simulation and is not converged in time step. Runs: plain ngspice on copies of the pce_rectifier testbench's run folder at tt, with the time step changed.
 
 Reverse conduction at the trip with the bias at its equilibrium
    With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
