@@ -131,6 +131,55 @@ rusage totalcputime
     return [list $delivered $vrect $available]
 }
 
+# the efficiency testbench's circuit with the storage held by a source in place of the load, at a
+# fixed available power; returns the net current into the storage over the last 20 carrier cycles.
+# v1 starts at half the held voltage and the stage-0 gates at their pumped estimate
+proc held_run {name available_dbm vhold} {
+    set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $available_dbm / 10.0))}]
+    set target [expr {$available_dbm + 10 * log10(0.7)}]
+    set log [ngspice $name "[transistor_header "storage held at $vhold v, $available_dbm dbm available"]
+
+* as in fit_point, these later lines are the ones that count; rload only feeds the start estimate
+.param pin_dbm=$target rload=1e6 amp=$amp vhold=$vhold
+[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=} {^rload } {^\.ic } {^vstop } {^vtstep }}]
+vhold vstore 0 {vhold}
+.ic v(xdut.v1)={vhold/2} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
+
+.control
+* v1 and the net current settle within 200 ns with the storage held
+tran 20p 300n 0 20p
+meas tran inet avg i(vhold) from=[expr {300e-9 - 20 / 900e6}] to=300n
+echo result inet \$&inet
+rusage totalcputime
+.endc
+.end"]
+    return [lindex [fit::results $log inet] 0]
+}
+
+# no-load level at an available power: held runs stepped from the first voltage towards the level
+# until two of them bracket zero net current
+proc held_level {prefix available_dbm first step} {
+    set runs {}
+    set voltage $first
+    for {set count 0} {$count < 6} {incr count} {
+        if {$voltage <= 0 || $voltage > 1.8} {
+            fail "the no-load level at $available_dbm dBm available is outside 0 to 1.8 V (held runs $runs)"
+        }
+        set current [held_run ${prefix}_[format %.3f $voltage] $available_dbm $voltage]
+        lappend runs [list $voltage $current]
+        if {![catch {fit::zero_crossing $runs} level]} {
+            return $level
+        }
+        set voltages [lmap run $runs {lindex $run 0}]
+        if {$current > 0} {
+            set voltage [expr {[tcl::mathfunc::max {*}$voltages] + $step}]
+        } else {
+            set voltage [expr {[tcl::mathfunc::min {*}$voltages] - $step}]
+        }
+    }
+    fail "no two of six held runs bracket the no-load level at $available_dbm dBm available: $level (runs $runs)"
+}
+
 # the trip testbench's ramp and circuit, measured in the deck
 proc trip_run {} {
     set log [ngspice trip "[transistor_header "trips and quiescent current on a slow ramp without rf"]
@@ -154,7 +203,8 @@ rusage totalcputime
     return [fit::results $log {vrise vfall iup idown}]
 }
 
-# the fit at this corner: two aimed powers at two loads, and the trip run
+# the fit at this corner: two aimed powers at two loads, the trip run, and the no-load level at two
+# available powers about the sensitivity
 proc fit_all {} {
     set points {}
     set pairs {}
@@ -165,23 +215,41 @@ proc fit_all {} {
             lappend pairs [list $delivered $available]
         }
     }
-    if {[catch {fit::rectifier $points 1e-4 0.2} rectifier]} {
-        fail "rectifier fit: $rectifier (points $points)"
-    }
     if {[catch {fit::network $pairs} factor]} {
         fail "network fit: $factor"
     }
     if {[catch {fit::detector {*}[trip_run]} detector]} {
         fail "trip run: $detector"
     }
-    return [dict merge $rectifier $detector [dict create net_factor $factor]]
+
+    # the levels start below and above the rising trip, where the sensitivity puts them
+    set vrise [dict get $detector vrise]
+    set iq [dict get $detector iq]
+    set levels {}
+    foreach available_dbm {-14 -10} first [list [expr {$vrise - 0.15}] [expr {$vrise + 0.1}]] {
+        set level [held_level noload_${available_dbm}dbm $available_dbm $first 0.1]
+        lappend levels [list [expr {$factor * 1e-3 * pow(10, $available_dbm / 10.0)}] $level [expr {$iq * tanh($level / 0.1)}]]
+    }
+    set fixed [model_constants]
+    if {[catch {fit::reverse_conduction $points $levels [dict get $fixed pref] [dict get $fixed vn] \
+            [dict get $fixed vr] [dict get $fixed irev]} rectifier]} {
+        fail "rectifier fit: $rectifier (points $points, no-load levels $levels)"
+    }
+    return [dict merge $fixed $rectifier $detector [dict create net_factor $factor]]
+}
+
+# parameters of the model that are not fitted
+proc model_constants {} {
+    return [dict create pref 1e-4 vn 0.2 vr 0.05 irev 1e-6 vknee 1.7 vsoft 0.02 rclamp 100]
 }
 
 proc model_line {parameters} {
-    return ".model envelope harvester_env pref=1e-4 vn=0.2 net_factor=[dict get $parameters net_factor]
-+ voc_ref=[dict get $parameters voc_ref] voc_slope=[dict get $parameters voc_slope]
-+ rout_ref=[dict get $parameters rout_ref] rout_exp=[dict get $parameters rout_exp]
-+ vrise=[dict get $parameters vrise] vfall=[dict get $parameters vfall] iq=[dict get $parameters iq]"
+    set line ".model envelope harvester_env"
+    foreach name {pref vn vr irev vknee vsoft rclamp net_factor voc_ref voc_slope rout_ref rout_exp
+            vrev_ref vrev_slope vrise vfall iq} {
+        append line "\n+ $name=[dict get $parameters $name]"
+    }
+    return $line
 }
 
 proc print_parameters {parameters} {
@@ -190,6 +258,8 @@ proc print_parameters {parameters} {
     puts "voc_slope_v = [format %.4f [dict get $parameters voc_slope]]"
     puts "rout_ref_kohm = [format %.4f [expr {[dict get $parameters rout_ref] / 1e3}]]"
     puts "rout_exp = [format %.4f [dict get $parameters rout_exp]]"
+    puts "vrev_ref_v = [format %.4f [dict get $parameters vrev_ref]]"
+    puts "vrev_slope_v = [format %.4f [dict get $parameters vrev_slope]]"
     puts "vrise_v = [format %.4f [dict get $parameters vrise]]"
     puts "vfall_v = [format %.4f [dict get $parameters vfall]]"
     puts "iq_ua = [format %.4f [expr {[dict get $parameters iq] * 1e6}]]"
@@ -235,10 +305,36 @@ rusage totalcputime
     lassign [fit::results $log vrect] vrect
     set model_pct [expr {100 * $vrect * $vrect / $rload / ($pin_uw * 1e-6)}]
 
+    # no-load level at the model's sensitivity, where its level meets its rising trip
+    set vrise [dict get $parameters vrise]
+    if {[catch {fit::sensitivity $parameters $vrise 1e-6 1e-3} sensitivity]} {
+        fail "model sensitivity: $sensitivity"
+    }
+    set sensitivity_dbm [expr {10 * log10($sensitivity / 1e-3)}]
+    set log [ngspice noload "model with no load at its sensitivity
+[model_line $parameters]
+nenv rf vstore vout pg 0 envelope
+vrf rf 0 [expr {$sensitivity * 1e6}]
+rvout vout 0 1g
+
+.control
+op
+let level = v(vstore)
+echo result level \$&level
+rusage totalcputime
+.endc
+.end"]
+    lassign [fit::results $log level] model_level
+    set transistor_level [held_level sens $sensitivity_dbm [expr {$vrise - 0.03}] 0.06]
+
     puts "eff_error_pp = [format %.3f [expr {abs($model_pct - $transistor_pct)}]]"
     puts "eff_model_pct = [format %.3f $model_pct]"
     puts "eff_transistor_pct = [format %.3f $transistor_pct]"
     puts "pin_dbm_compared = [format %.3f [expr {10 * log10($pin_uw / 1e3)}]]"
+    puts "noload_error_mv = [format %.2f [expr {1e3 * abs($model_level - $transistor_level)}]]"
+    puts "noload_model_v = [format %.4f $model_level]"
+    puts "noload_transistor_v = [format %.4f $transistor_level]"
+    puts "sens_dbm = [format %.3f $sensitivity_dbm]"
     print_parameters $parameters
     puts "ngspice_s = [format %.1f $seconds]"
 }
@@ -285,7 +381,8 @@ rusage totalcputime
         lassign [fit::results $log tpg] tpg
         puts "t_pg_ms = [format %.3f [expr {$tpg * 1e3}]]"
     } else {
-        puts stderr "model/bench.tcl: pg did not rise within the $record_ms ms record"
+        puts "PG never rose within the $record_ms ms record; t_pg_ms is the record's length, a lower bound"
+        puts stderr "model/bench.tcl: PG never rose within the $record_ms ms record"
         puts "t_pg_ms = $record_ms"
     }
     if {![file exists [file join $folder coldstart.dat]]} {

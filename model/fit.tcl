@@ -234,6 +234,217 @@ proc fit::rectifier {points pref vn} {
         rout_ref [expr {$vn / exp($a)}] rout_exp [expr {-$ka}]]
 }
 
+proc fit::check_levels {levels} {
+    if {[llength $levels] < 2} {
+        error "[llength $levels] no-load levels, at least 2 are needed"
+    }
+    set powers {}
+    foreach level $levels {
+        if {[llength $level] != 3} {
+            error "level \"$level\" is not {delivered_w vstore_v current_a}"
+        }
+        foreach value $level {
+            if {![finite $value]} {
+                error "level \"$level\" holds \"$value\", not a finite number"
+            }
+        }
+        lassign $level power voltage
+        if {$power <= 0 || $voltage <= 0} {
+            error "level \"$level\" is not positive"
+        }
+        lappend powers $power
+    }
+    if {[tcl::mathfunc::max {*}$powers] < 1.5 * [tcl::mathfunc::min {*}$powers]} {
+        error "the no-load powers span less than a factor of 1.5"
+    }
+}
+
+# forward current less reverse conduction, with q = {ln isc, isc_exp, ln is, is_exp, ln ir, ir_exp}:
+# isc r^isc_exp - is r^is_exp exp(v / vn) - ir r^ir_exp exp(v / vr), r = p/pref. returns the
+# current and its derivatives in q
+proc fit::reverse_terms {q power voltage pref vn vr} {
+    lassign $q a ka b kb c kc
+    set x [expr {log($power / $pref)}]
+    set source [expr {exp($a + $ka * $x)}]
+    set knee [expr {exp($b + $kb * $x + $voltage / $vn)}]
+    set reverse [expr {exp($c + $kc * $x + $voltage / $vr)}]
+    return [list [expr {$source - $knee - $reverse}] \
+        [list $source [expr {$source * $x}] [expr {-$knee}] [expr {-$knee * $x}] [expr {-$reverse}] [expr {-$reverse * $x}]]]
+}
+
+# the rectifier of fit::rectifier less a reverse conduction irev exp((vstore - vrev) / vr), where vrev
+# = vrev_ref + vrev_slope ln(p/pref) is the storage voltage at which it reaches irev. points are the
+# loaded runs as in fit::rectifier; levels are {delivered_w vstore_v current_a}, the current that the
+# rectifier gives at a held storage voltage, so a no-load level is given with the chip's own current.
+# the loaded fit is the first guess, the reverse term is then set to meet the levels, and all six
+# are fitted together
+proc fit::reverse_conduction {points levels pref vn vr irev} {
+    check_levels $levels
+    foreach value [list $vr $irev] {
+        if {![finite $value] || $value <= 0} {
+            error "reverse conduction slope $vr V or current $irev A is not positive"
+        }
+    }
+    set forward [rectifier $points $pref $vn]
+    set a [expr {log($vn / [dict get $forward rout_ref])}]
+    set ka [expr {-[dict get $forward rout_exp]}]
+    set b [expr {$a - [dict get $forward voc_ref] / $vn}]
+    set kb [expr {$ka - [dict get $forward voc_slope] / $vn}]
+
+    # reverse current that each level needs from the forward fit
+    set design {}
+    set targets {}
+    foreach level $levels {
+        lassign $level power voltage current
+        lassign [reverse_terms [list $a $ka $b $kb -1e3 0] $power $voltage $pref $vn $vr] net
+        set needed [expr {$net - $current}]
+        if {$needed <= 0} {
+            error "the level of [format %.4g $voltage] V at [format %.3g $power] W is above where the loaded fit puts it, so reverse conduction cannot give it"
+        }
+        lappend design [list 1.0 [expr {log($power / $pref)}]]
+        lappend targets [expr {log($needed) - $voltage / $vr}]
+    }
+    lassign [least_squares $design $targets] c kc
+
+    # gauss-newton on all six, each step halved until the residual falls
+    set rows [concat [lmap point $points {
+        lassign $point power voltage load
+        list $power $voltage [expr {$voltage / $load}]
+    }] $levels]
+    set q [list $a $ka $b $kb $c $kc]
+    set largest 1.0
+    for {set step 0} {$step < 100 && $largest >= 1e-12} {incr step} {
+        set jacobian {}
+        set residuals {}
+        set sum 0.0
+        foreach row $rows {
+            lassign $row power voltage current
+            lassign [reverse_terms $q $power $voltage $pref $vn $vr] net slopes
+            lappend jacobian $slopes
+            lappend residuals [expr {$current - $net}]
+            set sum [expr {$sum + ($current - $net) ** 2}]
+        }
+        set delta [least_squares $jacobian $residuals]
+        for {set weight 1.0} {$weight > 1e-6} {set weight [expr {$weight / 2}]} {
+            set trial [lmap value $q change $delta {expr {$value + $weight * $change}}]
+            set trial_sum 0.0
+            foreach row $rows {
+                lassign $row power voltage current
+                lassign [reverse_terms $trial $power $voltage $pref $vn $vr] net
+                set trial_sum [expr {$trial_sum + ($current - $net) ** 2}]
+            }
+            if {$trial_sum <= $sum} {
+                break
+            }
+        }
+        set q $trial
+        set largest [expr {$weight * [tcl::mathfunc::max {*}[lmap change $delta {expr {abs($change)}}]]}]
+    }
+    if {$largest >= 1e-9} {
+        error "the reverse conduction fit did not converge (last step $largest)"
+    }
+    lassign $q a ka b kb c kc
+    return [dict create \
+        voc_ref [expr {$vn * ($a - $b)}] voc_slope [expr {$vn * ($ka - $kb)}] \
+        rout_ref [expr {$vn / exp($a)}] rout_exp [expr {-$ka}] \
+        vrev_ref [expr {$vr * (log($irev) - $c)}] vrev_slope [expr {-$vr * $kc}]]
+}
+
+# current into the storage of the model in model/harvester.va with no load and pg low, at an
+# available power; model holds every parameter of its .model line
+proc fit::model_current {model available voltage} {
+    dict with model {}
+    set delivered [expr {$net_factor * $available}]
+    set ratio [expr {max($delivered / $pref, 0.1)}]
+    set on [expr {min($delivered / $pref / 0.1, 1)}]
+    set voc [expr {$voc_ref + $voc_slope * log($ratio)}]
+    set rout [expr {$rout_ref * pow($ratio, $rout_exp)}]
+    set vrev [expr {$vrev_ref + $vrev_slope * log($ratio)}]
+    set rectifier [expr {$on * ($vn / $rout * (1 - exp(($voltage - $voc) / $vn)) - $irev * exp(($voltage - $vrev) / $vr))}]
+    set x [expr {($voltage - $vknee) / $vsoft}]
+    set clamp [expr {$vsoft * ($x > 40 ? $x : log(1 + exp($x))) / $rclamp}]
+    return [expr {$rectifier - $clamp - $iq * tanh($voltage / 0.1)}]
+}
+
+# storage voltage at which that current is zero, by bisection up to 2.5 v
+proc fit::noload_level {model available} {
+    if {[model_current $model $available 2.5] >= 0} {
+        error "the model's no-load level at [format %.3g $available] W is above 2.5 V"
+    }
+    set low 0.0
+    set high 2.5
+    while {$high - $low > 1e-7} {
+        set middle [expr {($low + $high) / 2}]
+        if {[model_current $model $available $middle] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# lowest available power at which the model's no-load level reaches vtrip, by bisection in ln p
+# between low_w and high_w
+proc fit::sensitivity {model vtrip low high} {
+    if {![finite $vtrip] || $vtrip <= 0 || $low <= 0 || $high <= $low} {
+        error "trip $vtrip V or power range $low to $high W is not usable"
+    }
+    if {[noload_level $model $low] >= $vtrip} {
+        error "the model's no-load level at [format %.3g $low] W is already above the trip"
+    }
+    if {[noload_level $model $high] <= $vtrip} {
+        error "the model's no-load level at [format %.3g $high] W is still below the trip"
+    }
+    set low [expr {log($low)}]
+    set high [expr {log($high)}]
+    while {$high - $low > 1e-6} {
+        set middle [expr {($low + $high) / 2}]
+        if {[noload_level $model [expr {exp($middle)}]] < $vtrip} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {exp(($low + $high) / 2)}]
+}
+
+# held storage voltage at which the net current into the storage crosses zero, by a straight line
+# between the two held runs that bracket it; runs are {vstore_v current_a}, current into the storage
+proc fit::zero_crossing {runs} {
+    if {[llength $runs] < 2} {
+        error "[llength $runs] held runs, at least 2 are needed"
+    }
+    foreach run $runs {
+        if {[llength $run] != 2 || ![finite [lindex $run 0]] || ![finite [lindex $run 1]]} {
+            error "held run \"$run\" is not {vstore_v current_a}"
+        }
+    }
+    set sorted [lsort -real -index 0 $runs]
+    set crossings {}
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        lassign $low v1 i1
+        lassign $high v2 i2
+        if {$v1 == $v2} {
+            error "two held runs at $v1 V"
+        }
+        if {$i1 > 0 && $i2 <= 0} {
+            lappend crossings [expr {$v1 + ($v2 - $v1) * $i1 / ($i1 - $i2)}]
+        } elseif {$i1 <= 0 && $i2 > 0} {
+            error "the current rises from $v1 V to $v2 V, so the storage would not settle there"
+        }
+    }
+    if {[llength $crossings] == 0} {
+        lassign [lindex $sorted 0] v1 i1
+        lassign [lindex $sorted end] v2
+        if {$i1 > 0} {
+            error "the current is positive at every held voltage, so the level is above $v2 V"
+        }
+        error "the current is negative at every held voltage, so the level is below $v1 V"
+    }
+    return [lindex $crossings 0]
+}
+
 # delivered over available power, the geometric mean over the runs; pairs are {delivered_w available_w}
 proc fit::network {pairs} {
     if {[llength $pairs] == 0} {

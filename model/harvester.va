@@ -18,6 +18,12 @@ module harvester_env(rf, vstore, vout, pg, gnd);
     parameter real rout_exp = -1;
     parameter real vn = 0.2 from (0:inf);
 
+    // reverse conduction: irev at vrev, which follows the delivered power, and e-fold per vr
+    parameter real irev = 1e-6 from (0:inf);
+    parameter real vrev_ref = 1.5;
+    parameter real vrev_slope = 0.4;
+    parameter real vr = 0.05 from (0:inf);
+
     // limiter
     parameter real vknee = 1.7 from (0:inf);
     parameter real vsoft = 0.02 from (0:inf);
@@ -35,7 +41,7 @@ module harvester_env(rf, vstore, vout, pg, gnd);
     parameter real vwidth = 2e-3 from (0:inf);
     parameter real tdet = 1e-6 from (0:inf);
 
-    real pdel, ratio, on, voc, rout, v, x, up, down, s;
+    real pdel, ratio, on, voc, rout, vrev, v, x, up, down, s;
 
     analog begin
         v = V(vstore, gnd);
@@ -47,7 +53,8 @@ module harvester_env(rf, vstore, vout, pg, gnd);
         on = min(pdel / pref / 0.1, 1);
         voc = voc_ref + voc_slope * ln(ratio);
         rout = rout_ref * pow(ratio, rout_exp);
-        I(vstore, gnd) <+ -on * vn / rout * (1 - limexp((v - voc) / vn));
+        vrev = vrev_ref + vrev_slope * ln(ratio);
+        I(vstore, gnd) <+ -on * (vn / rout * (1 - limexp((v - voc) / vn)) - irev * limexp((v - vrev) / vr));
 
         // limiter
         x = (v - vknee) / vsoft;

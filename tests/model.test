@@ -111,6 +111,156 @@ test rectifier-13 {no knee voltage} -body {
     refused {fit::rectifier [known_points $known $runs] 1e-4 0} {*knee voltage*}
 } -result {}
 
+# a rectifier with reverse conduction: loaded runs, and no-load levels where it gives current_a
+set reverse_known {voc_ref 1.45 voc_slope 0.12 rout_ref 2700.0 rout_exp -0.9 vrev_ref 1.5 vrev_slope 0.4}
+proc reverse_current {parameters power voltage} {
+    set x [expr {log($power / 1e-4)}]
+    set voc [expr {[dict get $parameters voc_ref] + [dict get $parameters voc_slope] * $x}]
+    set rout [expr {[dict get $parameters rout_ref] * exp([dict get $parameters rout_exp] * $x)}]
+    set vrev [expr {[dict get $parameters vrev_ref] + [dict get $parameters vrev_slope] * $x}]
+    return [expr {0.2 / $rout * (1 - exp(($voltage - $voc) / 0.2)) - 1e-6 * exp(($voltage - $vrev) / 0.05)}]
+}
+proc reverse_solve {parameters power load current} {
+    set low 0.0
+    set high 5.0
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[reverse_current $parameters $power $middle] - $middle / $load > $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+proc reverse_points {parameters runs} {
+    lmap {power load} $runs {list $power [reverse_solve $parameters $power $load 0.0] $load}
+}
+proc reverse_levels {parameters powers} {
+    lmap power $powers {list $power [reverse_solve $parameters $power 1e30 65e-9] 65e-9}
+}
+set low_powers {25e-6 64e-6}
+
+test reverse-1 {known forward and reverse laws come back} -body {
+    set fitted [fit::reverse_conduction [reverse_points $reverse_known $runs] \
+        [reverse_levels $reverse_known $low_powers] 1e-4 0.2 0.05 1e-6]
+    expr {[worst_error $fitted $reverse_known] < 1e-6}
+} -result 1
+
+test reverse-2 {points and levels in the other order} -body {
+    set fitted [fit::reverse_conduction [lreverse [reverse_points $reverse_known $runs]] \
+        [lreverse [reverse_levels $reverse_known $low_powers]] 1e-4 0.2 0.05 1e-6]
+    expr {[worst_error $fitted $reverse_known] < 1e-6}
+} -result 1
+
+test reverse-3 {a level 50 mV higher moves vrev, not the loaded laws} -body {
+    set higher [dict replace $reverse_known vrev_ref 1.55]
+    set fitted [fit::reverse_conduction [reverse_points $higher $runs] \
+        [reverse_levels $higher $low_powers] 1e-4 0.2 0.05 1e-6]
+    expr {abs([dict get $fitted vrev_ref] - 1.55) < 1e-6 && abs([dict get $fitted rout_ref] - 2700.0) < 1e-3}
+} -result 1
+
+test reverse-4 {the flattened levels are lower than the loaded laws alone give} -body {
+    set alone [fit::rectifier [reverse_points $reverse_known $runs] 1e-4 0.2]
+    set flattened [fit::reverse_conduction [reverse_points $reverse_known $runs] \
+        [reverse_levels $reverse_known $low_powers] 1e-4 0.2 0.05 1e-6]
+    set model [dict merge {pref 1e-4 vn 0.2 vr 0.05 irev 1e-6 vknee 10.0 vsoft 0.02 rclamp 100.0 iq 65e-9 net_factor 1.0} $flattened]
+    set level [fit::noload_level $model 25e-6]
+    list [expr {abs($level - [lindex [reverse_levels $reverse_known 25e-6] 0 1]) < 1e-4}] \
+        [expr {[dict get $alone voc_ref] + [dict get $alone voc_slope] * log(0.25) > $level + 0.05}]
+} -result {1 1}
+
+test reverse-5 {a level above what the loaded runs allow} -body {
+    set levels [list {25e-6 1.6 0.0} [lindex [reverse_levels $reverse_known $low_powers] 1]]
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] $levels 1e-4 0.2 0.05 1e-6} {*reverse conduction cannot give it*}
+} -result {}
+
+test reverse-6 {levels at one power} -body {
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] \
+        [reverse_levels $reverse_known {25e-6 26e-6}] 1e-4 0.2 0.05 1e-6} {*no-load powers span*}
+} -result {}
+
+test reverse-7 {one level} -body {
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] \
+        [reverse_levels $reverse_known {25e-6}] 1e-4 0.2 0.05 1e-6} {*at least 2*}
+} -result {}
+
+test reverse-8 {a garbled level} -body {
+    set levels [list {25e-6 nan 0.0} [lindex [reverse_levels $reverse_known $low_powers] 1]]
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] $levels 1e-4 0.2 0.05 1e-6} {*not a finite number*}
+} -result {}
+
+test reverse-9 {no reverse slope} -body {
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] \
+        [reverse_levels $reverse_known $low_powers] 1e-4 0.2 0 1e-6} {*not positive*}
+} -result {}
+
+# a model whose level has a closed form: no knee, clamp or own current, so the source vn/rout
+# meets the reverse conduction at vrev + vr ln(vn / (rout irev))
+set plain {pref 1e-4 vn 0.2 vr 0.05 irev 1e-6 vknee 10.0 vsoft 0.02 rclamp 100.0 iq 0.0 net_factor 0.5
+    voc_ref 100.0 voc_slope 0.0 rout_ref 2000.0 rout_exp -1.0 vrev_ref 1.0 vrev_slope 0.2}
+
+test level-1 {no-load level in closed form} -body {
+    format %.5f [fit::noload_level $plain 2e-4]
+} -result [format %.5f [expr {1.0 + 0.05 * log(100.0)}]]
+
+test level-2 {the level follows the power} -body {
+    set rising [expr {[fit::noload_level $plain 4e-4] - [fit::noload_level $plain 2e-4]}]
+    format %.5f $rising
+} -result [format %.5f [expr {(0.2 + 0.05) * log(2.0)}]]
+
+test level-3 {a model that never settles below 2.5 V} -body {
+    refused {fit::noload_level [dict replace $plain vrev_ref 3.0] 2e-4} {*above 2.5 V*}
+} -result {}
+
+test sensitivity-1 {power at which the level meets the trip, in closed form} -body {
+    format %.4g [fit::sensitivity $plain 1.2 1e-6 1e-3]
+} -result [format %.4g [expr {2e-4 * exp((1.2 - 1.0 - 0.05 * log(100.0)) / 0.25)}]]
+
+test sensitivity-2 {a trip that the level never reaches in the range} -body {
+    refused {fit::sensitivity $plain 2.4 1e-6 1e-3} {*still below the trip*}
+} -result {}
+
+test sensitivity-3 {a trip already passed at the lowest power} -body {
+    refused {fit::sensitivity $plain 0.2 1e-6 1e-3} {*already above the trip*}
+} -result {}
+
+test sensitivity-4 {a power range given backwards} -body {
+    refused {fit::sensitivity $plain 1.2 1e-3 1e-6} {*not usable*}
+} -result {}
+
+test crossing-1 {straight line between two held runs} -body {
+    format %.5f [fit::zero_crossing {{1.1 4.67e-6} {1.3 -14.04e-6}}]
+} -result [format %.5f [expr {1.1 + 0.2 * 4.67 / 18.71}]]
+
+test crossing-2 {runs in the other order} -body {
+    format %.5f [fit::zero_crossing {{1.3 -14.04e-6} {1.1 4.67e-6}}]
+} -result [format %.5f [expr {1.1 + 0.2 * 4.67 / 18.71}]]
+
+test crossing-3 {the bracketing pair of three} -body {
+    format %.5f [fit::zero_crossing {{1.3 -14.04e-6} {0.9 10.0e-6} {1.1 4.67e-6}}]
+} -result [format %.5f [expr {1.1 + 0.2 * 4.67 / 18.71}]]
+
+test crossing-4 {every current into the storage} -body {
+    refused {fit::zero_crossing {{0.9 10.0e-6} {1.1 4.67e-6}}} {*level is above 1.1 V*}
+} -result {}
+
+test crossing-5 {every current out of the storage} -body {
+    refused {fit::zero_crossing {{1.3 -14.04e-6} {1.5 -66.0e-6}}} {*level is below 1.3 V*}
+} -result {}
+
+test crossing-6 {a current that rises with the voltage, as from a swapped sign} -body {
+    refused {fit::zero_crossing {{1.1 -4.67e-6} {1.3 14.04e-6}}} {*would not settle*}
+} -result {}
+
+test crossing-7 {a garbled run} -body {
+    refused {fit::zero_crossing {{1.1 4.67e-6} {1.3}}} {*is not {vstore_v current_a}*}
+} -result {}
+
+test crossing-8 {one run} -body {
+    refused {fit::zero_crossing {{1.1 4.67e-6}}} {*at least 2*}
+} -result {}
+
 test network-1 {geometric mean of delivered over available} -body {
     format %.6f [fit::network {{50e-6 100e-6} {72e-6 100e-6}}]
 } -result [format %.6f 0.6]
