@@ -156,7 +156,8 @@ rusage totalcputime
     return [lindex [fit::results $log inet] 0]
 }
 
-# no-load level at an available power: held runs stepped from the first voltage towards the level
+# no-load level at an available power: held runs from the first voltage, one step towards the level
+# and then along the line through the two runs nearest to zero current, 20 mV past where it crosses,
 # until two of them bracket zero net current
 proc held_level {prefix available_dbm first step} {
     set runs {}
@@ -170,12 +171,20 @@ proc held_level {prefix available_dbm first step} {
         if {![catch {fit::zero_crossing $runs} level]} {
             return $level
         }
-        set voltages [lmap run $runs {lindex $run 0}]
-        if {$current > 0} {
-            set voltage [expr {[tcl::mathfunc::max {*}$voltages] + $step}]
-        } else {
-            set voltage [expr {[tcl::mathfunc::min {*}$voltages] - $step}]
+        set nearest [lsort -real -command {apply {{a b} {expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : 1}}}} $runs]
+        lassign [lindex $nearest 0] v1 i1
+        set direction [expr {$i1 > 0 ? 1 : -1}]
+        set next [expr {$v1 + $direction * $step}]
+        if {[llength $runs] > 1} {
+            lassign [lindex $nearest 1] v2 i2
+            if {$i1 != $i2} {
+                set crossing [expr {$v1 - $i1 * ($v2 - $v1) / ($i2 - $i1)}]
+                if {($crossing - $v1) * $direction > 0} {
+                    set next [expr {$crossing + $direction * 0.02}]
+                }
+            }
         }
+        set voltage [expr {$v1 + max(-0.3, min(0.3, $next - $v1))}]
     }
     fail "no two of six held runs bracket the no-load level at $available_dbm dBm available: $level (runs $runs)"
 }
@@ -203,8 +212,8 @@ rusage totalcputime
     return [fit::results $log {vrise vfall iup idown}]
 }
 
-# the fit at this corner: two aimed powers at two loads, the trip run, and the no-load level at two
-# available powers about the sensitivity
+# the fit at this corner: two aimed powers at two loads, the trip run, and the no-load level at
+# -12 dbm available and 2 db to the side of it where the level meets the rising trip
 proc fit_all {} {
     set points {}
     set pairs {}
@@ -222,12 +231,17 @@ proc fit_all {} {
         fail "trip run: $detector"
     }
 
-    # the levels start below and above the rising trip, where the sensitivity puts them
     set vrise [dict get $detector vrise]
     set iq [dict get $detector iq]
+    set middle [held_level noload_-12dbm -12 $vrise 0.08]
+    if {$middle > $vrise} {
+        set side [list -14 [expr {$middle - 0.12}]]
+    } else {
+        set side [list -10 [expr {$middle + 0.1}]]
+    }
+    lassign $side side_dbm side_first
     set levels {}
-    foreach available_dbm {-14 -10} first [list [expr {$vrise - 0.15}] [expr {$vrise + 0.1}]] {
-        set level [held_level noload_${available_dbm}dbm $available_dbm $first 0.1]
+    foreach available_dbm [list -12 $side_dbm] level [list $middle [held_level noload_${side_dbm}dbm $side_dbm $side_first 0.08]] {
         lappend levels [list [expr {$factor * 1e-3 * pow(10, $available_dbm / 10.0)}] $level [expr {$iq * tanh($level / 0.1)}]]
     }
     set fixed [model_constants]
@@ -245,7 +259,7 @@ proc model_constants {} {
 
 proc model_line {parameters} {
     set line ".model envelope harvester_env"
-    foreach name {pref vn vr irev vknee vsoft rclamp net_factor voc_ref voc_slope rout_ref rout_exp
+    foreach name {pref vn vr irev vknee vsoft rclamp net_factor isc_ref isc_exp voc_ref voc_slope
             vrev_ref vrev_slope vrise vfall iq} {
         append line "\n+ $name=[dict get $parameters $name]"
     }
@@ -256,8 +270,8 @@ proc print_parameters {parameters} {
     puts "net_factor = [format %.4f [dict get $parameters net_factor]]"
     puts "voc_ref_v = [format %.4f [dict get $parameters voc_ref]]"
     puts "voc_slope_v = [format %.4f [dict get $parameters voc_slope]]"
-    puts "rout_ref_kohm = [format %.4f [expr {[dict get $parameters rout_ref] / 1e3}]]"
-    puts "rout_exp = [format %.4f [dict get $parameters rout_exp]]"
+    puts "isc_ref_ua = [format %.3f [expr {[dict get $parameters isc_ref] * 1e6}]]"
+    puts "isc_exp = [format %.4f [dict get $parameters isc_exp]]"
     puts "vrev_ref_v = [format %.4f [dict get $parameters vrev_ref]]"
     puts "vrev_slope_v = [format %.4f [dict get $parameters vrev_slope]]"
     puts "vrise_v = [format %.4f [dict get $parameters vrise]]"

@@ -157,11 +157,75 @@ proc fit::check_points {points} {
     }
 }
 
-# rectifier as a current into vstore of (vn / rout) * (1 - exp((vstore - voc) / vn)): the line
-# (voc - vstore) / rout near open circuit, bent over to vn / rout towards a short. with
-# voc = voc_ref + voc_slope * ln(p/pref) and rout = rout_ref * (p/pref)^rout_exp this is
-# isc * r^isc_exp - is * r^is_exp * exp(vstore / vn) in r = p/pref, which is what is fitted.
-# points are {delivered_w vstore_v rload_ohm}
+# rectifier current into vstore, with x = ln(p/pref) and q = {alpha, alpha_exp, beta, beta_exp,
+# gamma, gamma_exp}: 1 / (exp(alpha + alpha_exp x) + exp(beta + beta_exp x + v/vn)) less
+# exp(gamma + gamma_exp x + v/vr). the first is isc / (1 + exp((v - voc) / vn)), the second is
+# irev exp((v - vrev) / vr). returns the current and its derivatives in q
+proc fit::rectifier_terms {q power voltage pref vn vr} {
+    lassign $q a ka b kb c kc
+    set x [expr {log($power / $pref)}]
+    set source [expr {exp($a + $ka * $x)}]
+    set knee [expr {exp($b + $kb * $x + $voltage / $vn)}]
+    set sum [expr {$source + $knee}]
+    set reverse [expr {exp($c + $kc * $x + $voltage / $vr)}]
+    set forward [expr {1.0 / $sum}]
+    return [list [expr {$forward - $reverse}] [list \
+        [expr {-$source * $forward ** 2}] [expr {-$source * $x * $forward ** 2}] \
+        [expr {-$knee * $forward ** 2}] [expr {-$knee * $x * $forward ** 2}] \
+        [expr {-$reverse}] [expr {-$reverse * $x}]]]
+}
+
+# gauss-newton on the current of rows {power voltage current}, each step halved until the residual
+# falls; free is how many of the six parameters move, the first four or all
+proc fit::newton {rows q free pref vn vr} {
+    set largest 1.0
+    for {set step 0} {$step < 200 && $largest >= 1e-12} {incr step} {
+        set jacobian {}
+        set residuals {}
+        set sum 0.0
+        foreach row $rows {
+            lassign $row power voltage current
+            lassign [rectifier_terms $q $power $voltage $pref $vn $vr] net slopes
+            lappend jacobian [lrange $slopes 0 $free-1]
+            lappend residuals [expr {$current - $net}]
+            set sum [expr {$sum + ($current - $net) ** 2}]
+        }
+        set delta [concat [least_squares $jacobian $residuals] [lrepeat [expr {6 - $free}] 0.0]]
+        for {set weight 1.0} {$weight > 1e-6} {set weight [expr {$weight / 2}]} {
+            set trial [lmap value $q change $delta {expr {$value + $weight * $change}}]
+            set trial_sum 0.0
+            foreach row $rows {
+                lassign $row power voltage current
+                if {[catch {rectifier_terms $trial $power $voltage $pref $vn $vr} terms]} {
+                    set trial_sum Inf
+                    break
+                }
+                set trial_sum [expr {$trial_sum + ($current - [lindex $terms 0]) ** 2}]
+            }
+            if {$trial_sum <= $sum} {
+                break
+            }
+        }
+        set q $trial
+        set largest [expr {$weight * [tcl::mathfunc::max {*}[lmap change $delta {expr {abs($change)}}]]}]
+    }
+    if {$largest >= 1e-9} {
+        error "did not converge (last step $largest)"
+    }
+    return $q
+}
+
+proc fit::parameters {q vn vr irev} {
+    lassign $q a ka b kb c kc
+    return [dict create isc_ref [expr {exp(-$a)}] isc_exp [expr {-$ka}] \
+        voc_ref [expr {$vn * ($a - $b)}] voc_slope [expr {$vn * ($ka - $kb)}] \
+        vrev_ref [expr {$vr * (log($irev) - $c)}] vrev_slope [expr {-$vr * $kc}]]
+}
+
+# forward current of the rectifier alone, isc / (1 + exp((vstore - voc) / vn)): a source of isc that
+# gives way above voc over vn, with isc = isc_ref (p/pref)^isc_exp and voc = voc_ref + voc_slope
+# ln(p/pref). its inverse, 1/isc + exp(v/vn) exp(-voc/vn) / isc, is a sum of two powers of p, which
+# the first guess fits in each half of the powers. points are {delivered_w vstore_v rload_ohm}
 proc fit::rectifier {points pref vn} {
     check_points $points
     if {![finite $vn] || $vn <= 0} {
@@ -172,8 +236,8 @@ proc fit::rectifier {points pref vn} {
     # power, with the exponents of the last pass carrying each point to that mean
     set sorted [lsort -real -index 0 $points]
     set half [expr {[llength $sorted] / 2}]
-    set ka 1.0
-    set kb 0.0
+    set ka -1.0
+    set kb -1.0
     for {set pass 0} {$pass < 8} {incr pass} {
         set groups {}
         foreach group [list [lrange $sorted 0 $half-1] [lrange $sorted $half end]] {
@@ -186,52 +250,34 @@ proc fit::rectifier {points pref vn} {
             foreach point $group {
                 lassign $point power voltage load
                 set offset [expr {log($power / $pref) - $mean}]
-                lappend design [list [expr {exp($ka * $offset)}] [expr {-exp($kb * $offset + $voltage / $vn)}]]
-                lappend targets [expr {$voltage / $load}]
+                lappend design [list [expr {exp($ka * $offset)}] [expr {exp($kb * $offset + $voltage / $vn)}]]
+                lappend targets [expr {$load / $voltage}]
             }
-            if {[catch {least_squares $design $targets} currents]} {
+            if {[catch {least_squares $design $targets} inverse]} {
                 error "the points at one power do not separate the source from the knee"
             }
-            lassign $currents isc is
-            if {$isc <= 0 || $is <= 0} {
-                error "short-circuit current $isc A or knee current $is A near [format %.3g [expr {$pref * exp($mean)}]] W is not positive"
+            lassign $inverse source knee
+            if {$source <= 0 || $knee <= 0} {
+                error "short-circuit current or knee near [format %.3g [expr {$pref * exp($mean)}]] W is not positive"
             }
-            lappend groups [list $mean [expr {log($isc)}] [expr {log($is)}]]
+            lappend groups [list $mean [expr {log($source)}] [expr {log($knee)}]]
         }
         lassign $groups low high
         set span [expr {[lindex $high 0] - [lindex $low 0]}]
         set ka [expr {([lindex $high 1] - [lindex $low 1]) / $span}]
         set kb [expr {([lindex $high 2] - [lindex $low 2]) / $span}]
     }
-    set q [list [expr {[lindex $low 1] - $ka * [lindex $low 0]}] $ka [expr {[lindex $low 2] - $kb * [lindex $low 0]}] $kb]
+    set q [list [expr {[lindex $low 1] - $ka * [lindex $low 0]}] $ka \
+        [expr {[lindex $low 2] - $kb * [lindex $low 0]}] $kb -1e3 0.0]
 
-    # gauss-newton on ln(isc), isc_exp, ln(is), is_exp
-    for {set step 0} {$step < 50} {incr step} {
-        lassign $q a ka b kb
-        set jacobian {}
-        set residuals {}
-        foreach point $points {
-            lassign $point power voltage load
-            set x [expr {log($power / $pref)}]
-            set source [expr {exp($a + $ka * $x)}]
-            set leak [expr {exp($b + $kb * $x + $voltage / $vn)}]
-            lappend jacobian [list $source [expr {$source * $x}] [expr {-$leak}] [expr {-$leak * $x}]]
-            lappend residuals [expr {$voltage / $load - $source + $leak}]
-        }
-        set delta [least_squares $jacobian $residuals]
-        set q [lmap value $q change $delta {expr {$value + $change}}]
-        set largest [tcl::mathfunc::max {*}[lmap change $delta {expr {abs($change)}}]]
-        if {$largest < 1e-12} {
-            break
-        }
+    set rows [lmap point $points {
+        lassign $point power voltage load
+        list $power $voltage [expr {$voltage / $load}]
+    }]
+    if {[catch {newton $rows $q 4 $pref $vn 1.0} q]} {
+        error "the rectifier fit $q"
     }
-    if {$largest >= 1e-9} {
-        error "the rectifier fit did not converge (last step $largest)"
-    }
-    lassign $q a ka b kb
-    return [dict create \
-        voc_ref [expr {$vn * ($a - $b)}] voc_slope [expr {$vn * ($ka - $kb)}] \
-        rout_ref [expr {$vn / exp($a)}] rout_exp [expr {-$ka}]]
+    return [dict remove [parameters $q $vn 1.0 1.0] vrev_ref vrev_slope]
 }
 
 proc fit::check_levels {levels} {
@@ -259,25 +305,12 @@ proc fit::check_levels {levels} {
     }
 }
 
-# forward current less reverse conduction, with q = {ln isc, isc_exp, ln is, is_exp, ln ir, ir_exp}:
-# isc r^isc_exp - is r^is_exp exp(v / vn) - ir r^ir_exp exp(v / vr), r = p/pref. returns the
-# current and its derivatives in q
-proc fit::reverse_terms {q power voltage pref vn vr} {
-    lassign $q a ka b kb c kc
-    set x [expr {log($power / $pref)}]
-    set source [expr {exp($a + $ka * $x)}]
-    set knee [expr {exp($b + $kb * $x + $voltage / $vn)}]
-    set reverse [expr {exp($c + $kc * $x + $voltage / $vr)}]
-    return [list [expr {$source - $knee - $reverse}] \
-        [list $source [expr {$source * $x}] [expr {-$knee}] [expr {-$knee * $x}] [expr {-$reverse}] [expr {-$reverse * $x}]]]
-}
-
-# the rectifier of fit::rectifier less a reverse conduction irev exp((vstore - vrev) / vr), where vrev
-# = vrev_ref + vrev_slope ln(p/pref) is the storage voltage at which it reaches irev. points are the
-# loaded runs as in fit::rectifier; levels are {delivered_w vstore_v current_a}, the current that the
-# rectifier gives at a held storage voltage, so a no-load level is given with the chip's own current.
-# the loaded fit is the first guess, the reverse term is then set to meet the levels, and all six
-# are fitted together
+# the forward current of fit::rectifier less a reverse conduction irev exp((vstore - vrev) / vr),
+# where vrev = vrev_ref + vrev_slope ln(p/pref) is the storage voltage at which it reaches irev.
+# points are the loaded runs as in fit::rectifier; levels are {delivered_w vstore_v current_a}, the
+# current that the rectifier gives at a held storage voltage, so a no-load level comes with the
+# chip's own current. the loaded fit is the first guess, the reverse term is then set to meet the
+# levels, and all six are fitted together
 proc fit::reverse_conduction {points levels pref vn vr irev} {
     check_levels $levels
     foreach value [list $vr $irev] {
@@ -286,8 +319,8 @@ proc fit::reverse_conduction {points levels pref vn vr irev} {
         }
     }
     set forward [rectifier $points $pref $vn]
-    set a [expr {log($vn / [dict get $forward rout_ref])}]
-    set ka [expr {-[dict get $forward rout_exp]}]
+    set a [expr {-log([dict get $forward isc_ref])}]
+    set ka [expr {-[dict get $forward isc_exp]}]
     set b [expr {$a - [dict get $forward voc_ref] / $vn}]
     set kb [expr {$ka - [dict get $forward voc_slope] / $vn}]
 
@@ -296,58 +329,24 @@ proc fit::reverse_conduction {points levels pref vn vr irev} {
     set targets {}
     foreach level $levels {
         lassign $level power voltage current
-        lassign [reverse_terms [list $a $ka $b $kb -1e3 0] $power $voltage $pref $vn $vr] net
+        lassign [rectifier_terms [list $a $ka $b $kb -1e3 0.0] $power $voltage $pref $vn $vr] net
         set needed [expr {$net - $current}]
         if {$needed <= 0} {
-            error "the level of [format %.4g $voltage] V at [format %.3g $power] W is above where the loaded fit puts it, so reverse conduction cannot give it"
+            error "at [format %.3g $power] W the forward current at [format %.4g $voltage] V is no more than $current A, so no reverse conduction gives that level"
         }
         lappend design [list 1.0 [expr {log($power / $pref)}]]
         lappend targets [expr {log($needed) - $voltage / $vr}]
     }
     lassign [least_squares $design $targets] c kc
 
-    # gauss-newton on all six, each step halved until the residual falls
     set rows [concat [lmap point $points {
         lassign $point power voltage load
         list $power $voltage [expr {$voltage / $load}]
     }] $levels]
-    set q [list $a $ka $b $kb $c $kc]
-    set largest 1.0
-    for {set step 0} {$step < 100 && $largest >= 1e-12} {incr step} {
-        set jacobian {}
-        set residuals {}
-        set sum 0.0
-        foreach row $rows {
-            lassign $row power voltage current
-            lassign [reverse_terms $q $power $voltage $pref $vn $vr] net slopes
-            lappend jacobian $slopes
-            lappend residuals [expr {$current - $net}]
-            set sum [expr {$sum + ($current - $net) ** 2}]
-        }
-        set delta [least_squares $jacobian $residuals]
-        for {set weight 1.0} {$weight > 1e-6} {set weight [expr {$weight / 2}]} {
-            set trial [lmap value $q change $delta {expr {$value + $weight * $change}}]
-            set trial_sum 0.0
-            foreach row $rows {
-                lassign $row power voltage current
-                lassign [reverse_terms $trial $power $voltage $pref $vn $vr] net
-                set trial_sum [expr {$trial_sum + ($current - $net) ** 2}]
-            }
-            if {$trial_sum <= $sum} {
-                break
-            }
-        }
-        set q $trial
-        set largest [expr {$weight * [tcl::mathfunc::max {*}[lmap change $delta {expr {abs($change)}}]]}]
+    if {[catch {newton $rows [list $a $ka $b $kb $c $kc] 6 $pref $vn $vr} q]} {
+        error "the reverse conduction fit $q"
     }
-    if {$largest >= 1e-9} {
-        error "the reverse conduction fit did not converge (last step $largest)"
-    }
-    lassign $q a ka b kb c kc
-    return [dict create \
-        voc_ref [expr {$vn * ($a - $b)}] voc_slope [expr {$vn * ($ka - $kb)}] \
-        rout_ref [expr {$vn / exp($a)}] rout_exp [expr {-$ka}] \
-        vrev_ref [expr {$vr * (log($irev) - $c)}] vrev_slope [expr {-$vr * $kc}]]
+    return [parameters $q $vn $vr $irev]
 }
 
 # current into the storage of the model in model/harvester.va with no load and pg low, at an
@@ -357,10 +356,10 @@ proc fit::model_current {model available voltage} {
     set delivered [expr {$net_factor * $available}]
     set ratio [expr {max($delivered / $pref, 0.1)}]
     set on [expr {min($delivered / $pref / 0.1, 1)}]
+    set isc [expr {$isc_ref * pow($ratio, $isc_exp)}]
     set voc [expr {$voc_ref + $voc_slope * log($ratio)}]
-    set rout [expr {$rout_ref * pow($ratio, $rout_exp)}]
     set vrev [expr {$vrev_ref + $vrev_slope * log($ratio)}]
-    set rectifier [expr {$on * ($vn / $rout * (1 - exp(($voltage - $voc) / $vn)) - $irev * exp(($voltage - $vrev) / $vr))}]
+    set rectifier [expr {$on * ($isc / (1 + exp(($voltage - $voc) / $vn)) - $irev * exp(($voltage - $vrev) / $vr))}]
     set x [expr {($voltage - $vknee) / $vsoft}]
     set clamp [expr {$vsoft * ($x > 40 ? $x : log(1 + exp($x))) / $rclamp}]
     return [expr {$rectifier - $clamp - $iq * tanh($voltage / 0.1)}]

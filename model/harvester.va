@@ -10,12 +10,12 @@ module harvester_env(rf, vstore, vout, pg, gnd);
     // network
     parameter real net_factor = 0.6 from (0:1];
 
-    // rectifier: voc and rout at pref, their laws in the delivered power, and the knee
+    // rectifier: isc and voc at pref, their laws in the delivered power, and the knee
     parameter real pref = 100e-6 from (0:inf);
+    parameter real isc_ref = 70e-6 from (0:inf);
+    parameter real isc_exp = 1;
     parameter real voc_ref = 1.4 from (0:inf);
     parameter real voc_slope = 0.1;
-    parameter real rout_ref = 3e3 from (0:inf);
-    parameter real rout_exp = -1;
     parameter real vn = 0.2 from (0:inf);
 
     // reverse conduction: irev at vrev, which follows the delivered power, and e-fold per vr
@@ -41,7 +41,7 @@ module harvester_env(rf, vstore, vout, pg, gnd);
     parameter real vwidth = 2e-3 from (0:inf);
     parameter real tdet = 1e-6 from (0:inf);
 
-    real pdel, ratio, on, voc, rout, vrev, v, x, up, down, s;
+    real pdel, ratio, on, isc, voc, vrev, v, x, up, down, s;
 
     analog begin
         v = V(vstore, gnd);
@@ -51,10 +51,10 @@ module harvester_env(rf, vstore, vout, pg, gnd);
         pdel = net_factor * max(V(rf, gnd), 0) * 1e-6;
         ratio = max(pdel / pref, 0.1);
         on = min(pdel / pref / 0.1, 1);
+        isc = isc_ref * pow(ratio, isc_exp);
         voc = voc_ref + voc_slope * ln(ratio);
-        rout = rout_ref * pow(ratio, rout_exp);
         vrev = vrev_ref + vrev_slope * ln(ratio);
-        I(vstore, gnd) <+ -on * (vn / rout * (1 - limexp((v - voc) / vn)) - irev * limexp((v - vrev) / vr));
+        I(vstore, gnd) <+ -on * (isc / (1 + limexp((v - voc) / vn)) - irev * limexp((v - vrev) / vr));
 
         // limiter
         x = (v - vknee) / vsoft;

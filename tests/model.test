@@ -7,18 +7,18 @@ set cases [file join $root tests cases model]
 source [file join $root model fit.tcl]
 
 # points of a known rectifier: the vstore at which its current equals vstore / rload
-set known {voc_ref 1.45 voc_slope 0.12 rout_ref 2700.0 rout_exp -0.9}
+set known {isc_ref 70e-6 isc_exp 0.9 voc_ref 1.45 voc_slope 0.12}
 proc known_points {parameters runs} {
     set points {}
     foreach {power load} $runs {
         set ratio [expr {$power / 1e-4}]
         set voc [expr {[dict get $parameters voc_ref] + [dict get $parameters voc_slope] * log($ratio)}]
-        set rout [expr {[dict get $parameters rout_ref] * pow($ratio, [dict get $parameters rout_exp])}]
+        set isc [expr {[dict get $parameters isc_ref] * pow($ratio, [dict get $parameters isc_exp])}]
         set low 0.0
         set high 5.0
         for {set step 0} {$step < 200} {incr step} {
             set middle [expr {($low + $high) / 2}]
-            if {0.2 / $rout * (1 - exp(($middle - $voc) / 0.2)) > $middle / $load} {
+            if {$isc / (1 + exp(($middle - $voc) / 0.2)) > $middle / $load} {
                 set low $middle
             } else {
                 set high $middle
@@ -50,7 +50,7 @@ proc refused {script pattern} {
     return {}
 }
 
-test rectifier-1 {known voc and rout come back} -body {
+test rectifier-1 {known isc and voc come back} -body {
     expr {[worst_error [fit::rectifier [known_points $known $runs] 1e-4 0.2] $known] < 1e-6}
 } -result 1
 
@@ -59,15 +59,15 @@ test rectifier-2 {points in the other order give the same fit} -body {
     expr {[worst_error [fit::rectifier $points 1e-4 0.2] $known] < 1e-6}
 } -result 1
 
-test rectifier-3 {voc falling with power and rout rising} -body {
-    set other {voc_ref 1.3 voc_slope -0.05 rout_ref 4000.0 rout_exp 0.3}
+test rectifier-3 {voc and isc both falling with power} -body {
+    set other {isc_ref 50e-6 isc_exp -0.3 voc_ref 1.3 voc_slope -0.05}
     expr {[worst_error [fit::rectifier [known_points $other $runs] 1e-4 0.2] $other] < 1e-6}
 } -result 1
 
-test rectifier-4 {a doubled output resistance is seen} -body {
-    set double [dict replace $known rout_ref 5400.0]
+test rectifier-4 {a doubled short-circuit current is seen} -body {
+    set double [dict replace $known isc_ref 140e-6]
     set fitted [fit::rectifier [known_points $double $runs] 1e-4 0.2]
-    expr {abs([dict get $fitted rout_ref] - 5400.0) < 0.01 && abs([dict get $fitted voc_ref] - 1.45) < 1e-6}
+    expr {abs([dict get $fitted isc_ref] - 140e-6) < 1e-12 && abs([dict get $fitted voc_ref] - 1.45) < 1e-6}
 } -result 1
 
 test rectifier-5 {the knee voltage is used, not assumed} -body {
@@ -112,13 +112,13 @@ test rectifier-13 {no knee voltage} -body {
 } -result {}
 
 # a rectifier with reverse conduction: loaded runs, and no-load levels where it gives current_a
-set reverse_known {voc_ref 1.45 voc_slope 0.12 rout_ref 2700.0 rout_exp -0.9 vrev_ref 1.5 vrev_slope 0.4}
+set reverse_known {isc_ref 70e-6 isc_exp 0.9 voc_ref 1.45 voc_slope 0.12 vrev_ref 1.3 vrev_slope 0.4}
 proc reverse_current {parameters power voltage} {
     set x [expr {log($power / 1e-4)}]
     set voc [expr {[dict get $parameters voc_ref] + [dict get $parameters voc_slope] * $x}]
-    set rout [expr {[dict get $parameters rout_ref] * exp([dict get $parameters rout_exp] * $x)}]
+    set isc [expr {[dict get $parameters isc_ref] * exp([dict get $parameters isc_exp] * $x)}]
     set vrev [expr {[dict get $parameters vrev_ref] + [dict get $parameters vrev_slope] * $x}]
-    return [expr {0.2 / $rout * (1 - exp(($voltage - $voc) / 0.2)) - 1e-6 * exp(($voltage - $vrev) / 0.05)}]
+    return [expr {$isc / (1 + exp(($voltage - $voc) / 0.2)) - 1e-6 * exp(($voltage - $vrev) / 0.05)}]
 }
 proc reverse_solve {parameters power load current} {
     set low 0.0
@@ -154,10 +154,10 @@ test reverse-2 {points and levels in the other order} -body {
 } -result 1
 
 test reverse-3 {a level 50 mV higher moves vrev, not the loaded laws} -body {
-    set higher [dict replace $reverse_known vrev_ref 1.55]
+    set higher [dict replace $reverse_known vrev_ref 1.35]
     set fitted [fit::reverse_conduction [reverse_points $higher $runs] \
         [reverse_levels $higher $low_powers] 1e-4 0.2 0.05 1e-6]
-    expr {abs([dict get $fitted vrev_ref] - 1.55) < 1e-6 && abs([dict get $fitted rout_ref] - 2700.0) < 1e-3}
+    expr {abs([dict get $fitted vrev_ref] - 1.35) < 1e-6 && abs([dict get $fitted isc_ref] - 70e-6) < 1e-12}
 } -result 1
 
 test reverse-4 {the flattened levels are lower than the loaded laws alone give} -body {
@@ -170,9 +170,9 @@ test reverse-4 {the flattened levels are lower than the loaded laws alone give} 
         [expr {[dict get $alone voc_ref] + [dict get $alone voc_slope] * log(0.25) > $level + 0.05}]
 } -result {1 1}
 
-test reverse-5 {a level above what the loaded runs allow} -body {
-    set levels [list {25e-6 1.6 0.0} [lindex [reverse_levels $reverse_known $low_powers] 1]]
-    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] $levels 1e-4 0.2 0.05 1e-6} {*reverse conduction cannot give it*}
+test reverse-5 {a level where the forward current is all the chip's own} -body {
+    set levels [list {25e-6 2.5 1e-6} [lindex [reverse_levels $reverse_known $low_powers] 1]]
+    refused {fit::reverse_conduction [reverse_points $reverse_known $runs] $levels 1e-4 0.2 0.05 1e-6} {*no reverse conduction gives that level*}
 } -result {}
 
 test reverse-6 {levels at one power} -body {
@@ -195,10 +195,10 @@ test reverse-9 {no reverse slope} -body {
         [reverse_levels $reverse_known $low_powers] 1e-4 0.2 0 1e-6} {*not positive*}
 } -result {}
 
-# a model whose level has a closed form: no knee, clamp or own current, so the source vn/rout
-# meets the reverse conduction at vrev + vr ln(vn / (rout irev))
+# a model whose level has a closed form: no knee, clamp or own current, so the source isc meets
+# the reverse conduction at vrev + vr ln(isc / irev)
 set plain {pref 1e-4 vn 0.2 vr 0.05 irev 1e-6 vknee 10.0 vsoft 0.02 rclamp 100.0 iq 0.0 net_factor 0.5
-    voc_ref 100.0 voc_slope 0.0 rout_ref 2000.0 rout_exp -1.0 vrev_ref 1.0 vrev_slope 0.2}
+    isc_ref 100e-6 isc_exp 1.0 voc_ref 100.0 voc_slope 0.0 vrev_ref 1.0 vrev_slope 0.2}
 
 test level-1 {no-load level in closed form} -body {
     format %.5f [fit::noload_level $plain 2e-4]
