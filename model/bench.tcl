@@ -98,62 +98,108 @@ proc bench_body {file {drop {}}} {
     return [join $body \n]
 }
 
-# one run of the efficiency testbench at a fixed source amplitude, aimed at a delivered power,
-# in place of its search; the storage, v1 and stage-0 gates start at their pumped levels
+# the start of the stage-0 gates at which the search of benches/bias_search.spice found their drift
+# to change sign
+proc bias_start {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^bias_start_v = (\S+)$} $text -> start] || ![fit::finite $start]} {
+        fail "$log gives no bias_start_v"
+    }
+    return $start
+}
+
+# the stage-0 gates' equilibrium found by a search: the efficiency testbench's own at the compared
+# point, or the first fit point's where there is none. every fit run that does not search starts
+# the gates there, because a search at each takes 3 to 9 steps and would put the testbench over its
+# cpu budget. the equilibrium moves little with the swing (-0.43 v at -12 dbm aimed and -0.44 v at
+# -10 dbm delivered, tt), far less than in proportion to it
+set gate_level ""
+
+# the gates' drift over the record of a run that does not search, in mv/us, between the search's
+# own two windows; each is printed so that a run far from its own equilibrium shows
+set drifts {}
+
+# a run that does not search, at 20 ps with the gates at the level that a search found, averaged
+# over the last 20 carrier cycles of its record, with the gates' drift from the window that starts
+# at 3/5 of the record
+proc plain_control {record measures} {
+    set cycles [expr {20 / 900e6}]
+    set early [expr {0.6 * $record}]
+    return ".control
+tran 20p $record 0 20p
+let from = [expr {$record - $cycles}]
+let bias = (v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
+meas tran bias_early avg bias from=$early to=[expr {$early + $cycles}]
+meas tran bias_late avg bias from=[expr {$record - $cycles}] to=$record
+let drift = 1e-3*(bias_late - bias_early)/[expr {$record - $cycles - $early}]
+echo result drift \$&drift
+[string map [list FROM [expr {$record - $cycles}] TO $record] $measures]
+rusage totalcputime
+.endc"
+}
+
+# the efficiency testbench at a fixed source amplitude, aimed at a delivered power. the first one
+# runs the stage-0 bias search of benches/bias_search.spice; returns the delivered power, vstore
+# and the available power
 proc fit_point {name target_dbm rload} {
+    global gate_level drifts
     set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $target_dbm / 10.0) / 0.7)}]
-    set log [ngspice $name "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
+    set header "[transistor_header "fit point at $target_dbm dbm aimed, $rload ohm"]
 
 * the aimed power, load and amplitude: the coldstart row gives none of them, and the agreement
 * row's own come earlier in the header, so these later lines are the ones that count
 .param pin_dbm=$target_dbm rload=$rload amp=$amp
-[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=}}]
-
-.control
-op
-let stop = v(stop)
-set tstop = \"\$&stop\"
-let from = stop - 20/900e6
-set from = \"\$&from\"
+[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=} {^vtstep }}]"
+    if {$gate_level eq ""} {
+        set log [ngspice $name "$header
 
 * 20 ps moves vstore by 0.1% against the 10 ps of the efficiency testbench
-tran 20p \$tstop 0 20p
-let delivered = v(rfp)*i(vinp) + v(rfn)*i(vinn)
-meas tran pdel avg delivered from=\$from to=\$tstop
-meas tran vrect avg v(vstore) from=\$from to=\$tstop
-echo result pdel \$&pdel
-echo result vrect \$&vrect
-rusage totalcputime
-.endc
+vtstep tstep 0 20p
+.include benches/bias_search.spice
 .end"]
-    lassign [fit::results $log {pdel vrect}] delivered vrect
-    set available [expr {$amp * $amp / (8 * 50.0)}]
-    return [list $delivered $vrect $available]
+        lassign [fit::results $log {pdel vrect bias}] delivered vrect
+        set gate_level [bias_start $log]
+    } else {
+        set log [ngspice $name "$header
+vtstep tstep 0 20p
+.param vgate=$gate_level
+
+[plain_control 700e-9 {let delivered = v(rfp)*i(vinp) + v(rfn)*i(vinn)
+meas tran pdel avg delivered from=FROM to=TO
+meas tran vrect avg v(vstore) from=FROM to=TO
+echo result pdel $&pdel
+echo result vrect $&vrect}]
+.end"]
+        lassign [fit::results $log {pdel vrect drift}] delivered vrect drift
+        lappend drifts $drift
+    }
+    return [list $delivered $vrect [expr {$amp * $amp / (8 * 50.0)}]]
 }
 
 # the efficiency testbench's circuit with the storage held by a source in place of the load, at a
-# fixed available power; returns the net current into the storage over the last 20 carrier cycles.
-# v1 starts at half the held voltage and the stage-0 gates at their pumped estimate
+# fixed available power, the gates at the level that a search found and v1 at half the held
+# voltage. v1 and the current settle within 200 ns with the storage held, so the record is 300 ns.
+# returns the net current into the storage over the last 20 carrier cycles
 proc held_run {name available_dbm vhold} {
+    global gate_level drifts
     set amp [expr {sqrt(8 * 50 * 1e-3 * pow(10, $available_dbm / 10.0))}]
-    set target [expr {$available_dbm + 10 * log10(0.7)}]
     set log [ngspice $name "[transistor_header "storage held at $vhold v, $available_dbm dbm available"]
 
-* as in fit_point, these later lines are the ones that count; rload only feeds the start estimate
-.param pin_dbm=$target rload=1e6 amp=$amp vhold=$vhold
-[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=} {^rload } {^\.ic } {^vstop } {^vtstep }}]
-vhold vstore 0 {vhold}
-.ic v(xdut.v1)={vhold/2} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
+* as in fit_point, these later lines are the ones that count
+.param pin_dbm=[expr {$available_dbm + 10 * log10(0.7)}] rload=1e6 amp=$amp
+[bench_body pce.sp {{^\.include benches/pce_search\.spice} {^\.param amp=} {^rload } {^vstop } {^vtstep } {^\.ic }}]
 
-.control
-* v1 and the net current settle within 200 ns with the storage held
-tran 20p 300n 0 20p
-meas tran inet avg i(vhold) from=[expr {300e-9 - 20 / 900e6}] to=300n
-echo result inet \$&inet
-rusage totalcputime
-.endc
+vhold vstore 0 $vhold
+.ic v(xdut.v1)=[expr {$vhold / 2}] v(xdut.xrect.g0a)=$gate_level v(xdut.xrect.g0b)=$gate_level
+
+[plain_control 300e-9 {meas tran inet avg i(vhold) from=FROM to=TO
+echo result inet $&inet}]
 .end"]
-    return [lindex [fit::results $log inet] 0]
+    lassign [fit::results $log {inet drift}] current drift
+    lappend drifts $drift
+    return $current
 }
 
 # no-load level at an available power: held runs from the first voltage, one step towards the level
@@ -240,8 +286,9 @@ proc fit_all {} {
         set side [list -10 [expr {$middle + 0.1}]]
     }
     lassign $side side_dbm side_first
+    set side_level [held_level noload_${side_dbm}dbm $side_dbm $side_first 0.08]
     set levels {}
-    foreach available_dbm [list -12 $side_dbm] level [list $middle [held_level noload_${side_dbm}dbm $side_dbm $side_first 0.08]] {
+    foreach available_dbm [list -12 $side_dbm] level [list $middle $side_level] {
         lappend levels [list [expr {$factor * 1e-3 * pow(10, $available_dbm / 10.0)}] $level [expr {$iq * tanh($level / 0.1)}]]
     }
     set fixed [model_constants]
@@ -267,6 +314,12 @@ proc model_line {parameters} {
 }
 
 proc print_parameters {parameters} {
+    global drifts
+    set worst 0.0
+    foreach drift $drifts {
+        set worst [expr {max($worst, abs($drift))}]
+    }
+    puts "fit_bias_drift_mv_per_us = [format %.3f $worst]"
     puts "net_factor = [format %.4f [dict get $parameters net_factor]]"
     puts "voc_ref_v = [format %.4f [dict get $parameters voc_ref]]"
     puts "voc_slope_v = [format %.4f [dict get $parameters voc_slope]]"
@@ -281,15 +334,15 @@ proc print_parameters {parameters} {
 
 # model against the transistors at the compared point
 proc agreement {} {
-    global root folder seconds
+    global root folder seconds gate_level
     set rload [number_setting SIGNOFF_RLOAD]
-    set parameters [fit_all]
 
-    # the efficiency testbench itself, search and all
+    # the efficiency testbench itself, search and all, first, so that the fit starts its gates at
+    # the equilibrium that it finds
     file delete [file join $folder pce.dat]
-    ngspice compare "[transistor_header "transistors at the compared point"]
+    set log [ngspice compare "[transistor_header "transistors at the compared point"]
 [bench_body pce.sp]
-.end"
+.end"]
     set measure [list [info nameofexecutable] [file join $root benches measure.tcl] pce rload=$rload \
         file=[file join $folder pce.dat]]
     if {[catch {exec {*}$measure} output]} {
@@ -299,6 +352,8 @@ proc agreement {} {
             || ![regexp -line {^pin_uw = (\S+)$} $output -> pin_uw]} {
         fail "benches/measure.tcl printed no eff_pct or pin_uw: $output"
     }
+    set gate_level [bias_start $log]
+    set parameters [fit_all]
 
     # model at the power that the transistors took
     set available_uw [expr {$pin_uw / [dict get $parameters net_factor]}]
@@ -354,7 +409,8 @@ rusage totalcputime
 }
 
 # model from empty storage to pg rising. the record is three times the limit; where pg has not
-# risen by its end the bench prints the record's length, a lower bound
+# risen by its end the bench says so, prints pg_rose = 0 and the record's length, a lower bound,
+# and the storage voltage at the end shows where it stopped
 proc coldstart {} {
     global folder seconds
     set pav_dbm [number_setting SIGNOFF_PAV_DBM]
@@ -382,6 +438,8 @@ wrdata coldstart.dat v(vstore) v(pg)
 let share = v(pg)/(v(vstore) + 1e-3)
 let highest = vecmax(share)
 echo result highest \$&highest
+meas tran vend find v(vstore) at=[expr {$record_ms * 0.999}]m
+echo result vend \$&vend
 if highest gt 0.5
   meas tran tpg when share=0.5 rise=1
   echo result tpg \$&tpg
@@ -390,15 +448,18 @@ rusage totalcputime
 .endc
 .end"]
     print_parameters $parameters
-    lassign [fit::results $log highest] highest
+    lassign [fit::results $log {highest vend}] highest vend
     if {$highest > 0.5} {
         lassign [fit::results $log tpg] tpg
+        puts "pg_rose = 1"
         puts "t_pg_ms = [format %.3f [expr {$tpg * 1e3}]]"
     } else {
         puts "PG never rose within the $record_ms ms record; t_pg_ms is the record's length, a lower bound"
         puts stderr "model/bench.tcl: PG never rose within the $record_ms ms record"
+        puts "pg_rose = 0"
         puts "t_pg_ms = $record_ms"
     }
+    puts "vstore_end_v = [format %.4f $vend]"
     if {![file exists [file join $folder coldstart.dat]]} {
         fail "the model run wrote no coldstart.dat"
     }

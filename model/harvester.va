@@ -54,6 +54,8 @@ module harvester_env(rf, vstore, vout, pg, gnd);
         isc = isc_ref * pow(ratio, isc_exp);
         voc = voc_ref + voc_slope * ln(ratio);
         vrev = vrev_ref + vrev_slope * ln(ratio);
+
+        // forward current less reverse conduction
         I(vstore, gnd) <+ -on * (isc / (1 + limexp((v - voc) / vn)) - irev * limexp((v - vrev) / vr));
 
         // limiter
