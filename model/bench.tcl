@@ -113,12 +113,12 @@ proc bias_start {log} {
 # the stage-0 gates' equilibrium found by a search: the efficiency testbench's own at the compared
 # point, or the first fit point's where there is none. every fit run that does not search starts
 # the gates there, because a search at each takes 3 to 9 steps and would put the testbench over its
-# cpu budget. the equilibrium moves little with the swing (-0.43 v at -12 dbm aimed and -0.44 v at
-# -10 dbm delivered, tt), far less than in proportion to it
+# cpu budget. the equilibrium moves little with the swing (-0.430 v at -12 dbm aimed into 5.6 kohm
+# and -0.435 v at -10 dbm delivered into 11 kohm, tt), far less than in proportion to it
 set gate_level ""
 
-# the gates' drift over the record of a run that does not search, in mv/us, between the search's
-# own two windows; each is printed so that a run far from its own equilibrium shows
+# the gates' drift in mv/us in every fit run that does not search; the largest is printed, so that
+# a run far from its own equilibrium shows
 set drifts {}
 
 # a run that does not search, at 20 ps with the gates at the level that a search found, averaged
@@ -129,7 +129,6 @@ proc plain_control {record measures} {
     set early [expr {0.6 * $record}]
     return ".control
 tran 20p $record 0 20p
-let from = [expr {$record - $cycles}]
 let bias = (v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
 meas tran bias_early avg bias from=$early to=[expr {$early + $cycles}]
 meas tran bias_late avg bias from=[expr {$record - $cycles}] to=$record

@@ -98,7 +98,7 @@ The longest single runs are the -14 dBm search and harvest from empty storage (5
 | load_switch | cells/load_switch.spice | 460 um PMOS switch from VSTORE to VOUT and its driver |
 | pg_shifter | cells/pg_shifter.spice | PG to PGT in the tester's VDDT domain, low unless PG is high |
 | harvester | cells/harvester.spice | top level, with estimated wire loads on the nets between blocks |
-| model | model/harvester.va, model/fit.tcl | envelope model of the whole harvester in Verilog-A, and its fit from the transistors of each corner |
+| model | model/harvester.va, model/fit.tcl | envelope model of the whole harvester in Verilog-A, with the rectifier's reverse conduction near open circuit, and its fit from loaded and held no-load runs of the transistors at each corner |
 
 The off-chip network (50 Ohm source, lattice balun and shunt inductor, every element of Q 30) is benches/rf_network.spice. It is tuned once at tt for -10 dBm delivered into 11 kOhm on the extracted core, and is kept at every corner.
 
