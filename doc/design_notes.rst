@@ -202,7 +202,11 @@ PG edge found at the end of the ramp
 Envelope model
 --------------
 
-model/harvester.va (module harvester_env) follows the envelope of the harvester, not its carrier, and is compiled by `make model` with OpenVAF into build/model/harvester.osdi, which every simulation of signoff/harvester.toml loads. The pin RF carries the available power as a voltage in microwatts and draws no current. The network passes net_factor of it to the rectifier as the delivered power P. The rectifier drives VSTORE with the current (VN/ROUT)(1 - exp((VSTORE - VOC)/VN)). Near open circuit this is the Thevenin line (VOC - VSTORE)/ROUT, and towards a short it bends over to VN/ROUT. VOC rises with the logarithm of P and ROUT follows a power of P, both about PREF = -10 dBm. Below 10 dB under PREF the laws keep their value there and the current scales with P, so RF off leaves the storage open. The limiter is a soft clamp, a current of (VSOFT/RCLAMP) ln(1 + exp((VSTORE - VKNEE)/VSOFT)). The load switch is RSWITCH from VSTORE to VOUT, weighted by the PG state. The quiescent current IQ fades out below 0.1 V. The detector holds its state s between 0 and 1 on an internal node through ddt: TDET ds/dt is a smooth step at VRISE times (1 - s) minus a smooth step below VFALL times s, so s is set above the rising trip, cleared below the falling one and held in between. PG is s times VSTORE.
+model/harvester.va (module harvester_env) follows the envelope of the harvester, not its carrier, and is compiled by `make model` with OpenVAF into build/model/harvester.osdi, which every simulation of signoff/harvester.toml loads. The pin RF carries the available power as a voltage in microwatts and draws no current. The network passes net_factor of it to the rectifier as the delivered power P. The rectifier drives VSTORE with the current
+
+   I = ISC / (1 + exp((VSTORE - VOC) / VN)) - IREV exp((VSTORE - VREV) / VR)
+
+The first term is the forward current, a source of ISC at low VSTORE that gives way around VOC over a knee of VN and never turns negative. The second is the reverse conduction of the stack near open circuit, IREV at VREV and growing e-fold every VR, and it sets the level that VSTORE reaches with no load. ISC follows a power of P, and VOC and VREV rise with the logarithm of P, all about PREF = -10 dBm. Below 10 dB under PREF the laws keep their value there and the current scales with P, so RF off leaves the storage open. The limiter is a soft clamp, a current of (VSOFT/RCLAMP) ln(1 + exp((VSTORE - VKNEE)/VSOFT)). The load switch is RSWITCH from VSTORE to VOUT, weighted by the PG state. The quiescent current IQ fades out below 0.1 V. The detector holds its state s between 0 and 1 on an internal node through ddt: TDET ds/dt is a smooth step at VRISE times (1 - s) minus a smooth step below VFALL times s, so s is set above the rising trip, cleared below the falling one and held in between. PG is s times VSTORE.
 
 .. list-table::
    :header-rows: 1
@@ -212,16 +216,22 @@ model/harvester.va (module harvester_env) follows the envelope of the harvester,
      - source
    * - net_factor
      - delivered over available power
-     - fit, geometric mean of the four rectifier runs
+     - fit, geometric mean of the four loaded runs
+   * - isc_ref, isc_exp
+     - ISC at PREF, and its power of P/PREF
+     - fit
    * - voc_ref, voc_slope
      - VOC at PREF, and its rise per neper of P
      - fit
-   * - rout_ref, rout_exp
-     - ROUT at PREF, and its power of P/PREF
-     - fit
    * - vn
-     - knee of the rectifier's current
+     - knee of the forward current
      - fixed, 0.2 V
+   * - vrev_ref, vrev_slope
+     - VREV at PREF, and its rise per neper of P
+     - fit
+   * - irev, vr
+     - reverse conduction at VREV, and its e-fold voltage
+     - fixed, 1 uA and 50 mV
    * - vrise, vfall
      - detector trips
      - fit, trip run
@@ -238,9 +248,13 @@ model/harvester.va (module harvester_env) follows the envelope of the harvester,
      - width of the trips' steps and the detector's time constant
      - fixed, 2 mV and 1 us
 
-The fit (model/fit.tcl) is made at each corner from the transistors of that corner, the drawn cells extracted. Four runs hold a fixed source amplitude aimed at -12 and -8 dBm delivered, each into 5.6 and 22 kOhm, start at the pumped equilibrium as the efficiency testbench does, and average the delivered power and VSTORE over the last 20 carrier cycles. The rectifier's two currents, the short-circuit current VN/ROUT and the knee current (VN/ROUT) exp(-VOC/VN), are fitted as powers of P by Gauss-Newton from a first guess that fits each power's pair alone. A trip run on the ramp of the trip testbench gives the trips, where PG crosses VSTORE/2, and IQ, the mean of the forcing current at 0.9 V on the way up and on the way down, where the ramp's capacitive current cancels.
+The fit (model/fit.tcl) is made at each corner from the transistors of that corner, the drawn cells extracted. Every fit run holds a fixed source amplitude and starts the stage-0 gates at one level found by the bias search of the efficiency testbenches. In the model testbench that is the equilibrium that the efficiency testbench finds at the compared point, which runs first. The coldstart testbench has no compared point, so its first loaded run runs the fixed-amplitude search of benches/bias_search.spice. Every other fit run uses 20 ps steps and prints the gates' drift between a window at three fifths of its record and its last 20 carrier cycles, and the largest of those drifts is printed as fit_bias_drift_mv_per_us. Four loaded runs are aimed at -12 and -8 dBm delivered, each into 5.6 and 22 kOhm, run 700 ns, and average the delivered power and VSTORE over the last 20 carrier cycles. VSTORE and V1 start at the efficiency testbench's estimate. The no-load runs are the efficiency testbench's circuit with VSTORE held by a source in place of the load, at a fixed available power, with V1 started at half of VSTORE and a 300 ns record, within which V1 and the current settle. They average the net current into VSTORE over the same window. At one power the held voltage moves towards zero current, first by 80 mV and then along the line through the two runs nearest to zero, 20 mV past its crossing, until two runs bracket zero. The no-load level is the straight line's crossing between those two. Levels are found at -12 dBm available and at -14 or -10 dBm, whichever lies towards the rising trip, so the two powers bracket the sensitivity. In the model such a level sits at net_factor times the available power, where the rectifier gives the chip's own current IQ.
 
-The model testbench then runs the delivered-power search of the efficiency testbench at -10 dBm into 11 kOhm on the transistors, and the model at the power that the search reached. It prints eff_error_pp with both efficiencies and the fitted parameters. The coldstart testbench fits again at tt, without the compared point, and runs the model from empty storage at the available power and storage of its row for 300 ms. It prints t_pg_ms, the time at which PG passes VSTORE/2, and keeps the record (VSTORE and PG against time) as coldstart.dat in its run folder. Where PG has not risen within the record, it prints the record's length, a lower bound. Each testbench prints ngspice_s, the sum of the run times that its ngspice runs logged, and writes the same sum in ngspice's form to run.log in its run folder. signoff keeps a command's output in command.log, which benches/cputime.tcl does not read, so without this line the two testbenches would be missing from the simulation time.
+The forward laws are fitted to the loaded runs first. The inverse of the forward current, 1/ISC + exp(VSTORE/VN) exp(-VOC/VN)/ISC, is a sum of two powers of P, which a first guess fits in each half of the powers alone and Gauss-Newton then refines on the current. The reverse term starts from the current that each level needs from that fit, and all six parameters are then fitted together on the four loaded currents and the two levels, which they meet exactly. A trip run on the ramp of the trip testbench gives the trips, where PG crosses VSTORE/2, and IQ, the mean of the forcing current at 0.9 V on the way up and on the way down, where the ramp's capacitive current cancels.
+
+The model testbench runs the efficiency testbench at -10 dBm into 11 kOhm on the transistors first, its delivered-power and bias searches included, then the fit, and then the model at the power that the search reached. It prints eff_error_pp with both efficiencies. It then finds the model's sensitivity, the available power at which the fitted model's no-load level equals the fitted rising trip, by bisection on the fitted equations (fit::sensitivity), and runs the model there with no load. The transistors' no-load level at that power comes from held runs 30 mV below and above the trip, with more runs where those two do not bracket zero current. The testbench prints noload_error_mv, the magnitude of the difference, with both levels (noload_model_v, noload_transistor_v), the sensitivity (sens_dbm) and the fitted parameters. The project row model_noload holds noload_error_mv to 30 mV at every corner. The coldstart testbench fits again at tt and runs the model from empty storage at the available power and storage of its row for 300 ms. It prints t_pg_ms, the time at which PG passes VSTORE/2, and keeps the record (VSTORE and PG against time) as coldstart.dat in its run folder. It prints pg_rose, 1 or 0, and vstore_end_v, VSTORE at the end of the record. Where PG has not risen within the record, it also says so on a line of its own and prints the record's length as t_pg_ms, a lower bound. Each testbench prints ngspice_s, the sum of the run times that its ngspice runs logged, and writes the same sum in ngspice's form to run.log in its run folder. signoff keeps a command's output in command.log, which benches/cputime.tcl does not read, so without this line the two testbenches would be missing from the simulation time.
+
+The model testbench at each corner (`signoff sim signoff/harvester.toml model --corner tt`, and the same for ss_cold and ff_hot, on the extracted core with the efficiency testbenches' bias search) gave:
 
 .. list-table::
    :header-rows: 1
@@ -249,32 +263,78 @@ The model testbench then runs the delivered-power search of the efficiency testb
      - model
      - transistors
      - eff_error_pp
-     - VOC at PREF
-     - ROUT at PREF
-     - net_factor
+     - sens_dbm
+     - no-load level, model
+     - no-load level, transistors
+     - noload_error_mv
+     - fit_bias_drift_mv_per_us
    * - tt
-     - 54.74%
-     - 54.46%
-     - 0.28
-     - 1.428 V
-     - 2.72 kOhm
-     - 0.639
+     - 52.82%
+     - 52.52%
+     - 0.30
+     - -10.82
+     - 1.2284 V
+     - 1.2296 V
+     - 1.2
+     - 8.4
    * - ss_cold
-     - 46.62%
-     - 46.37%
-     - 0.24
-     - 1.576 V
-     - 3.02 kOhm
-     - 0.586
+     - 43.93%
+     - 41.88%
+     - 2.05
+     - -10.69
+     - 1.2967 V
+     - 1.2978 V
+     - 1.2
+     - 21.5
    * - ff_hot
-     - 57.18%
-     - 56.77%
-     - 0.41
-     - 1.243 V
-     - 2.47 kOhm
-     - 0.673
+     - 56.45%
+     - 58.02%
+     - 1.57
+     - -10.77
+     - 1.1470 V
+     - 1.1480 V
+     - 1.0
+     - 13.3
 
-The cold start from empty 1 uF at -10 dBm available takes 27.6 ms at tt against the limit of 100 ms. With the planted fault on stage 2's gates the fitted VOC at the cold start's power falls to 0.99 V, below the rising trip of 1.23 V, and PG never rises.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net_factor
+     - isc_ref
+     - isc_exp
+     - voc_ref
+     - voc_slope
+     - vrev_ref
+     - vrev_slope
+   * - tt
+     - 0.644
+     - 74.6 uA
+     - 0.902
+     - 1.281 V
+     - 0.216 V
+     - 1.248 V
+     - 0.255 V
+   * - ss_cold
+     - 0.598
+     - 65.9 uA
+     - 0.904
+     - 1.322 V
+     - 0.452 V
+     - 1.371 V
+     - 0.255 V
+   * - ff_hot
+     - 0.671
+     - 82.5 uA
+     - 0.910
+     - 1.173 V
+     - 0.108 V
+     - 1.129 V
+     - 0.237 V
+
+The testbench's ngspice runs logged 314, 423 and 375 s at tt, ss_cold and ff_hot, of which the efficiency testbench at the compared point took 200 to 267 s. Each run of signoff sim took 5.3, 7.0 and 6.2 CPU-minutes, measured while the machine ran other simulations.
+
+The cold start from empty 1 uF at -10 dBm available takes 29.4 ms at tt (`make coldstart PIN=-10 CSTORE=1u`) against the limit of 100 ms. At -11.82 dBm, 1 dB under the model's sensitivity at tt, PG never rises within the 300 ms record and VSTORE ends at 1.165 V, under the rising trip of 1.228 V (`make coldstart PIN=-11.82 CSTORE=1u`). The two cold starts' ngspice runs logged 326 and 283 s, most of it in the fit.
 
 A Thevenin line misreads the rectifier
    The first model was the straight line VSTORE = VOC - ROUT I, with VOC and ROUT powers of P. At tt it fitted VOC = 3.79 V and ROUT = 40.8 kOhm at -10 dBm, VOC falling with power, and read 58.6% at the compared point against 54.5% on the transistors. A sweep at tt of five more loads (8.2 to 56 kOhm) at both aimed powers showed why: the tuned network feeds the rectifier nearly as a current source. At 90 uW available the output current stayed between 40.8 and 42.3 uA from 0.24 to 0.61 V and fell to 21 uA at 1.18 V. The line through two such points depends on which two, and the same form read -2 to +57 points at 11 kOhm over the load pairs of the sweep. With the knee of the present form, fitted to the same points of 5.6 and 22 kOhm, the error at 11 kOhm stayed within 1.6 points for VN from 0.15 to 0.3 V, and the cold start, integrated from the fitted current outside ngspice, lay between 27.1 and 30.2 ms. At 0.1 V the fitted VOC at the cold start's power fell below the rising trip. VN is 0.2 V.
@@ -284,3 +344,25 @@ Fit singular at ss_cold
 
 Fit runs at 20 ps
    A fit run at -12 dBm aimed into 22 kOhm at tt read 52.90 uW and 0.8334 V at 10 ps and 53.12 uW and 0.8340 V at 20 ps, and took 71 s against 40 s. The fit runs step at 20 ps. The compared point keeps the 10 ps of the efficiency testbench. A record of 300 ns at 10 ps instead read VSTORE 0.9% high, because the storage had not settled.
+
+Loaded laws put the no-load level too high
+   The first model fitted its rectifier to the four loaded runs alone. At tt its no-load level was 1.25 V at -14 dBm available and 1.31 V at -12 dBm, while held runs of the transistors crossed zero current at 1.10 V and 1.24 V, so the model's cold start reached PG at -14 dBm, where the transistors' never does. Held runs at tt, made by hand on the same circuit with the stage-0 gates at the efficiency testbench's estimate (-15 to -11 dBm available, VSTORE from 0.9 to 1.5 V, 400 ns), showed that the loaded laws over-read the current at every held voltage, by about 6 uA at -11 dBm and 10 to 13 uA at -13 and -15 dBm. With VSTORE held at 1.0 V and -13 dBm available the pins took only 13.5 of the 50 uW. The loaded runs do not see this, so the no-load levels are fitted as well.
+
+A reverse term under a forward current that turns negative
+   The reverse conduction was first subtracted from the earlier forward current (VN/ROUT)(1 - exp((VSTORE - VOC)/VN)), which turns negative above VOC. A reverse current can only lower the level, and at ss_cold and ff_hot the held level at -10 dBm available (1.506 V and 1.202 V) lay above that form's own zero, so the fit stopped (`signoff sim signoff/harvester.toml model --corner ss_cold,ff_hot`). Loads of 5.6 and 47 kOhm at -12 dBm, which put one run on the knee, moved the zero up far enough at ss_cold but not at ff_hot (1.199 V against a level of 1.207 V). The forward current is now ISC/(1 + exp((VSTORE - VOC)/VN)), which falls towards zero above VOC and never below it, so a reverse current can give any level, and the loads are 5.6 and 22 kOhm again.
+
+No-load levels 4 dB apart
+   With the levels fitted at -14 and -10 dBm available, the model's level between them missed held runs at -13 to -11 dBm, made by hand as above, by up to 32 mV at ss_cold and 23 mV at ff_hot. At ss_cold the level rises by 136, 95, 77 and 71 mV a dB from -14 to -10 dBm, which laws in ln P follow only near their fit powers. The second level is now 2 dB from -12 dBm on the side of the trip, and the misses at those runs within the span fell to at most 13 mV.
+
+Reverse conduction's e-fold voltage
+   VR was set on the held runs at tt with the earlier forward form. Fitted through -15 and -11 dBm available, the model read the level at -13 dBm 5 mV high with VR at 50 mV and 14 mV high with 100 mV, and with 200 mV it could not meet both levels. Fitting VR to the held currents as well, by golden section between 20 and 300 mV on the exact fit, gave 190 to 225 mV at the three corners and left the levels at the sensitivity as they were, but at tt it turned VOC downwards with power (voc_slope -0.99 V), so the no-load level fell above -8 dBm. VR stays fixed at 50 mV. The model's current therefore falls more steeply near its level than the transistors' (about 690 uA/V against 140 uA/V at tt, -12 dBm and 40 mV under the level), which shortens the last part of a cold start.
+
+Stage-2 gate fault and the stage-0 bias
+   With the planted fault on stage 2's gates and the stage-0 gates started at the efficiency testbench's first estimate, the transistors' no-load level was 1.32 V at -12 dBm available and 1.04 V at -14 dBm. Held runs at -10 dBm on the fault's extracted netlist, made by hand, gave 34 uA at 0.6 V, 22 uA at 0.9 V, 14 uA at 1.1 V and 10 uA at 1.2 V, so the faulty rectifier charged 1 uF past the rising trip in about 50 ms, and the model fitted from those runs reached PG at 47.8 ms (`signoff run signoff/harvester.toml --only faults`). The cold_start row did not catch the fault then. The earlier model had caught it only because its loaded fit put VOC at 0.99 V at the cold start's power, far under the transistors' own no-load level. With the gates at the level found by the bias search (`signoff sim signoff/harvester.toml coldstart --corner tt` on a copy with the fault applied), the faulty rectifier is weaker, the fitted VOC at PREF is 0.76 V and the model reaches PG at 155.9 ms against 29.4 ms without the fault, so the row fails and the fault is caught. The catch therefore depends on the stage-0 bias, and a shallower bias can bring the fault's cold start back under 100 ms.
+
+A bias search in every fit run
+   With the stage-0 bias search of benches/bias_search.spice in every fit run, each search took 3 to 9 steps of 700 ns. The first three loaded runs took 9, 6 and 8 steps and 471 s at tt, and the first four 7, 3, 5 and 6 steps and 426 s at ss_cold, so the fit alone would have passed the testbench's 10 minutes. Only one search is now made, and every other fit run starts its gates at the level that it found. Scaled with the amplitude, that start left the runs at -8 dBm drifting by 91 and 102 mV/us at tt, while the same level unscaled leaves every fit run within 8.4 mV/us there. A held run with the gates at -0.43 V took 59 to 74 s for 700 ns, against 38 s at -0.2 V, so held runs keep the 300 ns record of the first cut, which takes about 7 s.
+
+No-load level and the stage-0 bias
+   At tt and -12 dBm available the held level was 1.245 V with the gates at the efficiency testbench's first estimate (-0.23 V) and 1.150 V with them at the equilibrium found at the compared point (-0.43 V), where they still drift by about -3 mV/us with VSTORE held near 1.2 V. The model's sensitivity at tt moved from -12.2 to -10.8 dBm. Both levels of the model_noload row are taken with the gates at the same searched level, so the row compares the model with the transistors that it was fitted from, but neither level is at the bias equilibrium of the no-load circuit itself, which lies deeper.
+
