@@ -346,7 +346,7 @@ Fit runs at 20 ps
    A fit run at -12 dBm aimed into 22 kOhm at tt read 52.90 uW and 0.8334 V at 10 ps and 53.12 uW and 0.8340 V at 20 ps, and took 71 s against 40 s. The fit runs step at 20 ps. The compared point keeps the 10 ps of the efficiency testbench. A record of 300 ns at 10 ps instead read VSTORE 0.9% high, because the storage had not settled.
 
 Loaded laws put the no-load level too high
-   The first model fitted its rectifier to the four loaded runs alone. At tt its no-load level was 1.25 V at -14 dBm available and 1.31 V at -12 dBm, while held runs of the transistors crossed zero current at 1.10 V and 1.24 V, so the model's cold start reached PG at -14 dBm, where the transistors' never does. Held runs at tt, made by hand on the same circuit with the stage-0 gates at the efficiency testbench's estimate (-15 to -11 dBm available, VSTORE from 0.9 to 1.5 V, 400 ns), showed that the loaded laws over-read the current at every held voltage, by about 6 uA at -11 dBm and 10 to 13 uA at -13 and -15 dBm. With VSTORE held at 1.0 V and -13 dBm available the pins took only 13.5 of the 50 uW. The loaded runs do not see this, so the no-load levels are fitted as well.
+   The first model fitted its rectifier to the four loaded runs alone. At tt its no-load level was 1.25 V at -14 dBm available and 1.31 V at -12 dBm, while held runs of the transistors crossed zero current at 1.10 V and 1.24 V. At -14 dBm the model's level lay above the rising trip of 1.228 V and the transistors' under it. Held runs at tt, made by hand on the same circuit with the stage-0 gates at the efficiency testbench's estimate (-15 to -11 dBm available, VSTORE from 0.9 to 1.5 V, 400 ns), showed that the loaded laws over-read the current at every held voltage, by about 6 uA at -11 dBm and 10 to 13 uA at -13 and -15 dBm. With VSTORE held at 1.0 V and -13 dBm available the pins took only 13.5 of the 50 uW. The loaded runs do not see this, so the no-load levels are fitted as well.
 
 A reverse term under a forward current that turns negative
    The reverse conduction was first subtracted from the earlier forward current (VN/ROUT)(1 - exp((VSTORE - VOC)/VN)), which turns negative above VOC. A reverse current can only lower the level, and at ss_cold and ff_hot the held level at -10 dBm available (1.506 V and 1.202 V) lay above that form's own zero, so the fit stopped (`signoff sim signoff/harvester.toml model --corner ss_cold,ff_hot`). Loads of 5.6 and 47 kOhm at -12 dBm, which put one run on the knee, moved the zero up far enough at ss_cold but not at ff_hot (1.199 V against a level of 1.207 V). The forward current is now ISC/(1 + exp((VSTORE - VOC)/VN)), which falls towards zero above VOC and never below it, so a reverse current can give any level, and the loads are 5.6 and 22 kOhm again.
