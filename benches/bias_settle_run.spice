@@ -4,6 +4,11 @@
 * condition does not trip on the carrier. the run stops once biasavg is within 10 mv of the
 * equilibrium and ends at 11 us otherwise, when 11 us is printed as a lower bound, past the
 * 10 us goal
+* the stage-0 gates settle where a few na of net current balance against about 0.5 ma of coupler
+* current, so at the default reltol of 1e-3 their equilibrium moves by tenths of a volt with the
+* time step. at 1e-5 the 10 ps and 5 ps steps agree, at about the same cost per run
+.option reltol=1e-5
+
 .control
 if $done eq 1
   let band = bias_late + 10m

@@ -14,6 +14,11 @@ vgatestart gatestart 0 {vgate}
 vstorestart storestart 0 {vinit}
 vv1start v1start 0 {v1init}
 
+* the stage-0 gates settle where a few na of net current balance against about 0.5 ma of coupler
+* current, so at the default reltol of 1e-3 their equilibrium moves by tenths of a volt with the
+* time step. at 1e-5 the 10 ps and 5 ps steps agree, at about the same cost per run
+.option reltol=1e-5
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,6 +7,11 @@
 * v1init and vgate. it prints sens_dbm, trip_v, net_current_ua, bias_v and the drifts, or a line
 * that says why there is none
 
+* the stage-0 gates settle where a few na of net current balance against about 0.5 ma of coupler
+* current, so at the default reltol of 1e-3 their equilibrium moves by tenths of a volt with the
+* time step. at 1e-5 the 10 ps and 5 ps steps agree, at about the same cost per run
+.option reltol=1e-5
+
 .control
 set tstep = 10p
 set tstop = 600n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and worked from the requirements and the plan alone. Each finding below is a concrete failing case. The plan was changed for every one, no requirement was eased, and the last column names the testbench or run that now covers the case. A second reading of the plan added the cases C1 to C3. The first cut and the revised plan (RF clamp, limiter start-up, detector centring, crossings, CPU budget, layout) were then read again in the same way, which added R12 to R16.
+The plan was reviewed before design work by readers who had no part in it and worked from the requirements and the plan alone. Each finding below is a concrete failing case. The plan was changed for every one, no requirement was eased, and the last column names the testbench or run that now covers the case. A second reading of the plan added the cases C1 to C3. The first cut and the revised plan (RF clamp, limiter start-up, detector centring, crossings, CPU budget, layout) were then read again in the same way, which added R12 to R16. With every row of the specification holding, the landed design and the next plan (stage-0 bias rule, input range, sensitivity, the macro, the fresh-clone rule) were read once more in the same way, which added R17 to R25; the rows below name the state of each after the work on the stage-0 bias.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,48 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - CPU. The first cut's sign-off run took 139 CPU-minutes for 40% of the rows; a later CI machine may have 2 cores against 120 minutes. The -14 dBm point was one 15-minute run and the extracted core had not been timed.
      - The whole of CI is held to 180 CPU-minutes with no run over 10 minutes: a 20 ps step where the figure is a time or a peak, shorter records where the circuit has settled, a shorter delivered-power search, CPU time logged by every run.
      - README table of CPU-minutes per testbench from the clean-clone CI run
+   * - R17
+     - high
+     - Efficiency at -10 dBm delivered, tt, extracted. The stage-0 gates settle past their best bias, and the efficiency testbenches forced them to -0.34 V by .ic, which read about 2 points above the circuit's own steady state.
+     - No internal rectifier node starts at a guessed level. The efficiency testbenches search the level where the gates' drift changes sign together with the delivered power and print it with the drifts of VSTORE and V1. The equilibrium sits only a few nanoamperes from balance, so its search runs at reltol 1e-5, where 10 and 5 ps steps agree (design notes). Its depth is not yet at the optimum: 0.5 to 0.6 points under the best fixed bias at tt.
+     - pce, pce_rectifier, the model's compared point and make curves print bias_v and the drifts; the goal row efficiency_goal (55% at tt) is in signoff/pending
+   * - R18
+     - high
+     - RF removed after the stage-0 gates have pumped, VSTORE held at 1.45 V: the stack drew 35 uA at tt and 181 uA at ff_hot, still flowing 20 us later.
+     - A park path in the rectifier: a detector pair on A1 and B1 holds a node low while the carrier swings them, its release at the carrier's end is kicked below ground through a MIM, and two pfet_01v8 return the gates to V1 within about 0.5 us. It draws nothing without a carrier and tens of nanoamperes with one.
+     - iq's carrier case at every corner and crossing (own_current_park, at most 3 uA 10 us after the carrier's end); the planted fault stage0_park_removed
+   * - R19
+     - medium
+     - Settling of the stage-0 bias from rest, in weak inversion, cannot reach 2 us.
+     - No 2 us rule. The time from rest to within 10 mV of the equilibrium is printed at every corner against a stretch row of 10 us.
+     - bias_settle in signoff/rectifier.toml (stretch, unmet: the record's 11 us is printed as a lower bound)
+   * - R20
+     - medium
+     - CPU of the new searches and testbenches against the 55 CPU-minutes left.
+     - No settling records; the bias is searched within the runs that search the power, the model's fit points are separate short runs that start at the level one search found, sens holds VSTORE instead of charging it.
+     - README table of CPU-minutes per testbench from the clean-clone CI run
+   * - R21
+     - high
+     - +10 dBm available after start-up with 10 pF, VSTORE near the rising trip: VSTORE and the gate stress overshoot.
+     - The plan's fix (CLAMP at full drive within about 4 ns, a shunt of 0.85 mA below 1.8 V, a pfet across A2 and B2) is not built yet.
+     - not covered yet; the +5 dBm rows stay stretch rows
+   * - R22
+     - medium
+     - The model's cold start below the sensitivity showed PG rising where the transistors never reach the trip.
+     - The model's rectifier has a reverse-conduction term fitted from held no-load runs at two powers and the loaded runs on both sides of 11 kOhm, and its no-load level is compared with the transistors' at the model's sensitivity. make coldstart under the sensitivity prints that PG never rose.
+     - model testbench, project row model_noload at every corner; make coldstart 1 dB under the sensitivity
+   * - R23
+     - high
+     - A fresh clone: make sim with TEMP stopped in Icarus, and sim, coldstart and testmode stopped for want of the extraction.
+     - TEMP is not exported by the Makefile. Every target that simulates depends on the drawn cells, the folded extraction, the model and the sequencer, which are rebuilt when a source is newer.
+     - .ci/run's first command, make sim BENCH=trip CORNER=ss TEMP=-40, before anything is built
+   * - R24
+     - medium
+     - Own current at 1.45 V with RF off at fs 85 C: 3.09 uA on the drawn cells. The crossings did not hold the row and simulated the schematic.
+     - The crossings simulate the drawn cells and hold own_current_145. The current is in the limiter (1.47 uA), the detector (0.96 uA) and the load switch's driver (0.65 uA), the rectifier 2 nA; the fix in those blocks is not made yet.
+     - signoff/crossings.toml own_current_145_crossing and own_current_park_crossing, both in signoff/pending at fs 85 C
+   * - R25
+     - medium
+     - Sensitivity: no datasheet figure gave the lowest power at which the tag wakes.
+     - sens holds VSTORE at the rising trip of the same run and searches the available power for zero net current, with the bias at its equilibrium. It reads -10.0 to -10.6 dBm, because with VSTORE at the trip the bias settles deep and the stack conducts backwards (design notes).
+     - sens at every corner; project row sensitivity (at most -12 dBm) in signoff/pending, stretch row at -15 dBm
