@@ -19,13 +19,30 @@ Stage-0 bias pumps slowly from rest
    At -10 dBm the stage-0 clamp pair (pfet_01v8, 5/0.35) sees only about 0.7 V between its gate and source at the crests, so it works in weak inversion and pumps the gate nodes g0a and g0b from rest at about 2 mV/us at ss_cold and 7 mV/us at tt. Their equilibrium, with the crests at ground, is a DC level of about -VSTORE/2 (-0.35 V at ss_cold, 0.703 V on VSTORE), which takes hundreds of microseconds to reach. A plain ngspice run of the schematic harvester at ss_cold, fixed at the amplitude found for -10 dBm delivered, read 40.2% after 0.5 us and 40.9% after 8 us from rest. Started at the equilibrium, the same point read 45.1%, with g0a's crest at +3 mV and VSTORE steady within 1 mV after 0.5 us. The efficiency testbenches therefore start VSTORE, V1 and the stage-0 gates at their pumped levels by .ic, so that the figure is the steady state of the definition. That start was later replaced by a search for the gates' equilibrium (next entry). pgtime and harvest start from rest, as a tag does. A faster stage-0 pump (a low-threshold pair or larger stage-0 couplers, with the RF-off leakage rechecked) is left for later work.
 
 Efficiency at the bias's own equilibrium
-   The efficiency testbenches started the stage-0 gates at -0.34 V by .ic at -10 dBm, at every corner, and never looked at where they went. Searched to the level where their drift changes sign, the gates sit at -0.436 V at tt, -0.582 V at ss_cold and -0.305 V at ff_hot, and the efficiency at -10 dBm delivered into 11 kOhm reads 52.52% (54.46% before), 41.88% (46.37%) and 58.02% (56.77%) on the extracted core. The pair settles past the best bias, as the design review found (R17), and the largest loss is at ss_cold, where the gates settle deepest. At ff_hot the equilibrium lies above the old start and the efficiency rises. The specification's rows still hold with margin, and the efficiency goal of 55% at tt is missed. The bias's depth is a matter of the stage-0 coupling ratio and is not changed here. Runs: `signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot` before and after the search, at the same commit of the cells.
+   The efficiency testbenches started the stage-0 gates at -0.34 V by .ic at -10 dBm, at every corner, and never looked at where they went. They now search the level where the gates' drift changes sign (Testbenches, below). With that search at reltol 1e-5 (next entry) and the park path in place, the gates sit at -0.389 V at tt, -0.548 V at ss_cold and -0.270 V at ff_hot, and the efficiency at -10 dBm delivered into 11 kOhm reads 54.34% (54.46% from the old start), 44.79% (46.37%) and 58.65% (56.77%) on the extracted core. The gates settle deepest at ss_cold, where the loss is largest. The specification's rows hold with margin, and the efficiency goal of 55% at tt is missed by 0.66 points. Run: `signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=-10 --at rload=11000`.
 
-Stage-0 equilibrium not resolved at a 10 ps step
-   The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so it sits at the level of the integrator's error. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps. At 10 ps, Gear integration, reltol 1e-4 and trtol 1 all keep the drift within 4 mV/us of the trapezoidal figure, Gear at 2.5 ps agrees with trapezoidal at 2.5 ps, and the waveforms are smooth (no slope above the carrier's 2.5 V/ns). With the time step set to 2.5 ps in a scratch copy of pce_rectifier, the search ends with the gates at -0.632 V at tt, where it ends at -0.451 V at 10 ps, and the rectifier alone reads 44.89% against 52.06% (`signoff sim` on a scratch configuration with that copy, tt). At ss_cold it ends at -0.779 V against -0.626 V, and the rectifier alone reads 34.64% against 40.30%, 4.6 points above the specification's 30%. The testbenches keep 10 ps, because a 2.5 ps search would take four times the CPU of the 10 ps one, so their equilibrium is that of the 10 ps simulation and is not converged in time step. Runs: plain ngspice on copies of the pce_rectifier testbench's run folder at tt, with the time step changed.
+Stage-0 equilibrium not resolved at the default reltol
+   The gates' net current at their equilibrium is a few nanoamperes against about 0.5 mA of capacitive current through their couplers, so at ngspice's default reltol of 1e-3 the solver's error sets the level. On the extracted rectifier alone at tt, with the emf fixed for -10 dBm delivered and the gates started at -0.45 V, they drift by +0.15 mV/us at a 10 ps step, -15 mV/us at 5 ps, and about -330, -317 and -290 mV/us near -0.53 V at 2.5, 1.25 and 0.625 ps, all at the default reltol. A finer step at a loose reltol adds Newton error at every step and so made the drift worse, and a search at 2.5 ps ended at -0.632 V (44.89% on the rectifier alone) where it ended at -0.451 V at 10 ps. At reltol 1e-5 the 10 ps and 5 ps steps agree (below), and a run at reltol 1e-5, chgtol 1e-17 and 2 ps put the equilibrium near -0.35 V (Rectifier, stage-0 equilibrium at the default tolerances). The searches of the efficiency, sensitivity and settling testbenches therefore set reltol 1e-5, which costs about the same per run at a fixed 10 ps step.
+
+   Runs: plain ngspice on the extracted rectifier alone at tt (benches/rf_network.spice, emf 0.245 V, 11 kOhm, VSTORE and V1 started at 0.76 and 0.38 V, 1.2 us), drift of the gates' mean between the 20 carrier cycles from 400 ns and the last 20.
+
+   ==================================  ============  ============  ===============
+   settings                            from -0.20 V  from -0.45 V  run time
+   ==================================  ============  ============  ===============
+   default, 10 ps                      -5.6 mV/us    -1.0 mV/us    48 s
+   reltol 1e-5, 10 ps                  -3.1 mV/us    +5.9 mV/us    44 to 56 s
+   reltol 1e-5, chgtol 1e-17, 10 ps    -3.5 mV/us    +3.7 mV/us    140 s
+   reltol 1e-5, chgtol 1e-17, 5 ps     -2.9 mV/us    +3.8 mV/us    136 to 147 s
+   reltol 1e-5, chgtol 1e-17, 2 ps     +0.7 mV/us    +2.9 mV/us    about 200 s
+   ==================================  ============  ============  ===============
+
+   The 2 ps row differs from the others by about 4 mV/us from -0.20 V, about 1 nA on the gates. Within a 1.2 us record the couplers' re-bias after the start moves the reading by a few mV/us, so this table bounds the equilibrium between about -0.2 and -0.35 V and cannot place it closer. The efficiency from a fixed start moves by at most 0.2 points between these settings.
+
+Stage-0 depth: couplers and leaks tried
+   To bring the equilibrium up towards the best fixed bias, scratch copies of the extracted rectifier alone were run at tt as in the entry above (reltol 1e-5, 10 ps). Smaller stage-0 couplers moved the equilibrium down, not up: with 7 x 7 um the drift was -3.7 mV/us from -0.30 V and +1.7 mV/us from -0.45 V, and with 5.5 x 5.5 um it stayed negative down to -0.45 V. A resistor of 2 or 5 MOhm from each gate to V1, which would make the level a balance of tens of nanoamperes and so stiff against the solver, pulled the gates above ground (drift of +140 to +280 mV/us, 45 to 52%), and with a clamp pair four or eight times wider and 10 or 20 MOhm the gates still rose past -0.13 V, where the efficiency is 2 to 4 points lower. The pair in weak inversion cannot hold more than a few nanoamperes below ground at -10 dBm, so a leak strong enough to set the level also sets it too shallow. The coupler and the pair are left as they were; a stiffer stage-0 bias is the open design step (efficiency goal and sensitivity in signoff/pending).
 
 Reverse conduction at the trip with the bias at its equilibrium
-   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
+   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. These figures were taken at the default reltol. With the search at reltol 1e-5 the gates settle at -0.465 V at tt, -0.627 V at ss_cold and -0.312 V at ff_hot with the storage held at the trip, and sens reads -10.39, -9.98 and -10.56 dBm, against the row's -12 dBm. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
 
 Where the power goes at high load
    At -10 dBm delivered at tt (extracted core, 10 ps, bias at its searched equilibrium) VSTORE sits at 1.37 V into 47 kOhm and 1.53 V into 100 kOhm, and the efficiency is 39.9% and 23.5%. The conduction power of each rectifier device (channel and junctions, from the current at every terminal over the last 20 carrier cycles) is given below as a share of the delivered power (100.1 and 100.2 uW). Into 47 kOhm the gates settle at -0.375 V, and the four PMOS take 46.7%, more than the load: their gates sit far below their sources, so they conduct backwards over part of each cycle. Into 100 kOhm the gates settle at +0.094 V, which nearly turns off the stage-1 PMOS, and the stage-2 PMOS take 55.1%, since their gates follow stage 1's nodes down to ground while VSTORE stands at 1.53 V. The stage-0 pair and the pull-ups take a few nanowatts, the RF clamp at most 0.07 uW. The rest is the other blocks' current from VSTORE. Runs: scratch copies of the pce testbench at rload 47000 and 100000 with a 0 V sense source on every terminal of the rectifier's devices, searched and then rerun once at the level found (plain ngspice on signoff's header for tt).
@@ -261,7 +278,7 @@ Searches that ran out of runs
    On the rectifier alone at ss_cold the gates drifted by -0.14 mV/us from a start of -0.6267 V and by +0.94 mV/us from -0.6281 V, so no start within reach gave less than 0.1 mV/us and the search ran out of its 12 runs. The search now also takes a run whose line to the last opposite drift crosses zero within 1 mV of its start. At -14 dBm into 100 kOhm (20 ps step) the drift still scatters by about 1.5 mV/us within 3 mV of start, and the delivered power moves with the bias by up to 0.09 dB, so the amplitude's bracket went stale and the search again ran out of 12 runs. A bracket that no longer moves the amplitude is now dropped for a secant step, and the search has 14 runs. Runs: `signoff sim signoff/rectifier.toml pce_rectifier --corner ss_cold` and `signoff sim signoff/harvester.toml pce --corner tt --at pin_dbm=-14 --at rload=100000`.
 
 Bias settling from rest
-   bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet. At 10 ps the gates had reached 0.013 V at tt, 0.171 V at ss_cold and -0.127 V at ff_hot after 11 us, from 0.371 V towards -0.446, -0.618 and -0.345 V, so the stretch row reads 11 us, unmet, at every corner. At a finer step they would move much faster (see the time-step entry under Rectifier). Run: `signoff sim signoff/rectifier.toml bias_settle --corner tt,ss_cold,ff_hot`.
+   bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet. At 10 ps the gates had reached 0.013 V at tt, 0.171 V at ss_cold and -0.127 V at ff_hot after 11 us, from 0.371 V towards -0.446, -0.618 and -0.345 V, so the stretch row reads 11 us, unmet, at every corner. At reltol 1e-5 the equilibrium at tt is -0.375 V and the gates again have not arrived after 11 us. Run: `signoff sim signoff/rectifier.toml bias_settle --corner tt,ss_cold,ff_hot`.
 
 Sensitivity with the bias at its equilibrium
    sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. The search stops after 8 runs. With the storage held, the drift read from one start scatters by several mV/us, so the bias counts as found within 4 mV/us or where the line to the last opposite drift crosses zero within 3 mV, which moves the net current by about 0.3 uA at tt. Where, before any positive current, the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
