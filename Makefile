@@ -9,6 +9,8 @@ BENCH ?= pce
 CORNER ?= tt
 TEMP ?=
 PIN ?=
+# mismatch samples of make sim; the configurations run their own
+SAMPLES ?= 0
 
 DRAWN := rectifier detector
 FOLDED := rectifier
@@ -47,8 +49,8 @@ sim: $(BUILT)
 	    *) echo "make sim: bench '$(BENCH)' has no rf input, so PIN does not apply" >&2; exit 2;; esac; \
 	  if [ "$(BENCH)" = pce ]; then at="$$at --at pin_dbm=$(PIN)"; else at="$$at --at pav_dbm=$(PIN)"; fi; \
 	fi; \
-	echo "signoff sim $(CONFIG) $(BENCH) --corner $$corner $$at"; \
-	signoff sim $(CONFIG) $(BENCH) --corner $$corner $$at
+	echo "signoff sim $(CONFIG) $(BENCH) --corner $$corner --samples $(SAMPLES) $$at"; \
+	signoff sim $(CONFIG) $(BENCH) --corner $$corner --samples $(SAMPLES) $$at
 
 # the test command of the project: the drawn and extracted cells, then every configuration, the open
 # items, the measurement tests and the simulation time of each testbench

@@ -9,6 +9,9 @@
 * with fixed_amplitude set, amp is kept (benches/bias_search.spice, which has the outputs)
 
 vtarget target 0 {pin_dbm}
+* above 50 kohm the figure is vrect, with a margin of tenths of a volt, and the drift there
+* scatters by about 1.5 mv/us from one start, so 1 mv/us serves and saves runs
+vdrifttol drifttol 0 {rload > 50000 ? 1 : 0.1}
 vamplitude amplitude 0 {amp}
 vgatestart gatestart 0 {vgate}
 vstorestart storestart 0 {vinit}
@@ -94,7 +97,8 @@ set bias_side = 0
 
 * a drift within 0.1 mv/us leaves the gates within about 1 mv of their equilibrium at tt,
 * where the efficiency moves by 0.03 points a millivolt (doc/design_notes.rst, Testbenches)
-set drift_tolerance = 0.1
+let drift_tolerance = v(drifttol)
+set drift_tolerance = "$&drift_tolerance"
 
 set count = 0
 set done = 0
