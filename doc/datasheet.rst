@@ -90,7 +90,7 @@ Below its knee the limiter draws only its own bias. Above its own threshold the 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit 5aa4924 and again of ad9ec17 and 1a16d29, with the same figures. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. The limit column is the specification's unless marked (project) or (stretch).
+Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit d4df042. Efficiency figures are taken with the stage-0 bias at its own equilibrium, which the testbench searches at each corner. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. The limit column is the specification's unless marked (project) or (stretch).
 
 .. list-table::
    :header-rows: 1
@@ -106,24 +106,24 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - testbench, view
    * - efficiency
      - −10 dBm delivered, 11 kOhm
-     - 46.4
-     - 54.5
-     - 56.8
+     - 44.8
+     - 54.3
+     - 58.7
      - %
      - at least 30
      - pce, extracted core
    * - VRECT
      - −10 dBm delivered, 11 kOhm
-     - 0.713
-     - 0.772
-     - 0.792
+     - 0.702
+     - 0.774
+     - 0.805
      - V
      - at least 0.56
      - pce, extracted core
    * - efficiency
      - −8 dBm delivered, 11 kOhm, tt
      -
-     - 62.8
+     - 63.3
      -
      - %
      - at least 55 (stretch)
@@ -131,7 +131,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - VRECT
      - −14 dBm delivered, 100 kOhm, tt
      -
-     - 1.26
+     - 1.13
      -
      - V
      - at least 0.80 (stretch)
@@ -147,7 +147,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - cold start to PG rising
      - −10 dBm available, 1 uF from empty, tt
      -
-     - 27.6
+     - 28.3
      -
      - ms
      - at most 100
@@ -186,16 +186,16 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - trip, extracted core
    * - hysteresis with mismatch
      - 30 samples a corner
-     - 139.0
+     - 144.1
      -
-     - 182.0
+     - 183.7
      - mV
      - 80 to 300
      - trip, extracted core
    * - quiescent current
      - VSTORE 0.9 V after a rising ramp, RF off, tt
      -
-     - 0.065
+     - 0.059
      -
      - uA
      - at most 1
@@ -204,7 +204,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - as above, ff_hot
      -
      -
-     - 0.46
+     - 0.18
      - uA
      - at most 3
      - iq, extracted core
@@ -216,6 +216,22 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - uA
      - at most 3 (project)
      - iq, extracted core
+   * - own current at 1.45 V after the carrier
+     - 10 us after −10 dBm available stops, stage-0 bias pumped
+     - 1.24
+     - 1.81
+     - 2.91
+     - uA
+     - at most 3 (project)
+     - iq, extracted core
+   * - sensitivity
+     - available power at which VSTORE with no load settles at the rising trip
+     - −10.56
+     - −10.39
+     - −9.98
+     - dBm
+     - at most −12 (project), unmet
+     - sens, extracted core
    * - load-switch drop
      - 1 mA, VSTORE 1.2 V
      - 16.0
@@ -266,17 +282,17 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - limit, extracted core
    * - highest VSTORE
      - 0 dBm available, 10 pF, no load, after start-up
-     - 1.651
-     - 1.706
-     - 1.706
+     - 1.648
+     - 1.703
+     - 1.703
      - V
      - at most 1.8 (project)
      - limit, extracted core
    * - highest gate voltage of a rectifier device
      - 0 dBm available, whole run
-     - 1.849
-     - 1.947
-     - 1.947
+     - 1.851
+     - 1.943
+     - 1.943
      - V
      - at most 1.95 (project)
      - limit, extracted core
@@ -290,16 +306,16 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - limloop, schematic (limiter alone)
    * - model efficiency error
      - −10 dBm delivered, 11 kOhm
-     - 0.24
-     - 0.28
-     - 0.41
+     - 0.19
+     - 0.19
+     - 1.66
      - points
      - at most 5
      - model, model against extracted core
    * - test-mode rising-trip error
      - ramp started 0.2 us after release
      - 2.8
-     - 3.8
+     - 3.9
      - 3.9
      - mV
      - at most 10
@@ -307,13 +323,13 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - test-mode falling-trip error
      - ramp started 0.2 us after release
      - 1.5
-     - 2.0
-     - 2.0
+     - 1.8
+     - 1.8
      - mV
      - at most 10
      - testmode, extracted core with the sequencer
 
-At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, schematic, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.061 to 1.396 V and the hysteresis is at least 102 mV.
+At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, drawn cells from their extraction, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.081 to 1.434 V and the hysteresis is at least 127 mV. The own current at 1.45 V with RF off is 3.09 uA at fs 85 C, over the 3 uA of the fast hot corner, and 10 us after a −10 dBm carrier stops it is 3.79 uA at ff −40 C and 111.7 uA at fs 85 C, where the stage-0 park path does not fire. Both are open items.
 
 .. list-table:: Sequencer, sky130_fd_sc_hd at 10 MHz
    :header-rows: 1
@@ -350,7 +366,7 @@ At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, 
 Typical characteristics
 -----------------------
 
-The curves below were made by `make curves` (signoff sim of the pce and trip testbenches on the extracted core, the trips without mismatch) and `make coldstart PIN=-10 CSTORE=1u` (the model, fitted at tt), and drawn by `make plots` (doc/plots.tcl).
+The curves below were made by `make curves` (signoff sim of the pce and trip testbenches on the extracted core, the trips without mismatch) and `make coldstart PIN=-10 CSTORE=1u` (the model, fitted at tt), and drawn by `make plots` (doc/plots.tcl). The two efficiency curves and the cold start were made on commit 5aa4924, when the efficiency testbench started the stage-0 bias at −0.34 V and the model had no reverse-conduction term. They have not been redrawn since, so they run up to about 2 points higher than the tables above at tt and ss_cold.
 
 .. image:: efficiency_power.png
    :alt: efficiency against delivered power at 11 kOhm
@@ -370,17 +386,20 @@ Rising and falling trips against temperature for the three process corners, with
 .. image:: coldstart.png
    :alt: cold start of 1 uF at -10 dBm available on the model
 
-VSTORE and PG from empty 1 uF storage at −10 dBm available, envelope model fitted at tt. PG rises after 27.6 ms.
+VSTORE and PG from empty 1 uF storage at −10 dBm available, envelope model fitted at tt. PG rises after 27.6 ms (28.3 ms with the present model, table above).
 
 Application information
 -----------------------
+
+Carrier pauses and sensitivity
+   When the reader pauses, the stage-0 bias would keep the rectifier's stack conducting from the storage. A detector on stage 1's swing kicks the park path at the carrier's end, which returns the bias to V1 within about 0.5 us, so 10 us after the carrier stops the chip draws at most 2.91 uA from 1.45 V at the three corners (1.81 uA at tt). The tag wakes only where the storage with no load settles above the rising trip: −10.4 dBm available at tt, −10.0 dBm at ss_cold and −10.6 dBm at ff_hot through the network of the testbenches. Below that power PG does not rise, whatever the storage.
 
 Storage sizing
    The sensor runs from the charge that the storage gives up between the two trips, so the storage capacitor must hold the sensor's whole active period within the hysteresis. The switch's turn-on charge and the charge into CVOUT take at most a quarter of the hysteresis (see below), which leaves three quarters for the sensor::
 
       CSTORE >= ISENSOR * tON / (0.75 * VHYS,min)
 
-   Here VHYS,min = 139 mV, the least hysteresis over the corners and 30 mismatch samples. A sensor that draws 100 uA for 1 ms therefore needs at least 0.96 uF. Charge that the rectifier delivers during the active period comes on top, and is ignored here. The storage capacitor's leakage at 1.2 V adds to the quiescent current.
+   Here VHYS,min = 144 mV, the least hysteresis over the corners and 30 mismatch samples. A sensor that draws 100 uA for 1 ms therefore needs at least 0.93 uF. Charge that the rectifier delivers during the active period comes on top, and is ignored here. The storage capacitor's leakage at 1.2 V adds to the quiescent current.
 
 Sensor input capacitance
    CVOUT must be at most CSTORE/100. At turn-on the switch takes 0.67 to 0.80 pC and CVOUT takes its share of the storage's charge. Both together dip VSTORE by at most a quarter of the least hysteresis, so PG does not fall back at turn-on.
@@ -484,8 +503,132 @@ The drawn core is the rectifier (both stages, the stage-0 bias network, the RF c
      - extracted wiring capacitance
      - DRC and LVS
    * - rectifier
-     - 11,546 um²
-     - 958 fF
+     - 13,253 um²
+     - 1,040 fF
+     - clean, match
+   * - detector
+     - 2,644 um²
+     - 204 fF
+     - clean, match
+
+.. image:: rectifier_layout.png
+   :alt: rectifier layout
+
+.. image:: detector_layout.png
+   :alt: detector layout
+
+Verification status
+-------------------
+
+Every row of the specification is met in the clean-clone run named under Electrical characteristics. Four of the five planted faults are caught by the row aimed at them: the detector's hysteresis switch on PG, the stage-0 park path left out, the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout. Stage 2's PMOS gates on their own stage's nodes is not caught any more, because the model fitted to the faulty transistors reaches PG in about 92 ms, under the 100 ms of the cold-start row. The following project rows are open: the sensitivity (−10.0 to −10.6 dBm against −12 dBm), the efficiency goal of 55% at tt (54.3%), and the own currents at fs 85 C and ff −40 C given under Electrical characteristics. The following were not run and are not covered by this datasheet:
+
+* the efficiency and limiter testbenches at the temperature crossings
+* mismatch of the limiter and the level shifter
+* antenna and density rules of the drawn cells
+* noise, which no testbench estimates
+* the cold start on transistors at 1 uF (the model's cold start is compared with the transistors only through its fit, the efficiency at −10 dBm and the no-load level at its sensitivity)
+* a gate-level simulation of the routed sequencer
+
+The stage-0 bias settles where a few nanoamperes balance, so its simulated level depends on the simulator's tolerance; the efficiency testbenches use reltol 1e-5, at which 10 and 5 ps steps agree, and a level within about 0.15 V of the one used here cannot be ruled out (design notes). The highest gate voltage of the rectifier at 0 dBm and tt is 1.943 V, 7 mV inside the project's limit of 1.95 V. At +5 dBm available it reaches 2.10 V, so that power is outside the rated range.
+
+Matching network
+   The balun and shunt inductor are tuned for the pins' 3.17 kOhm in parallel with 196 fF. The values used for every figure of this datasheet are: lattice inductors 66.6 nH and capacitors 0.469 pF, shunt inductor 160 nH across the pins, each with Q 30 at 900 MHz, from a 50 Ohm source. The network passes 55 to 70% of the available power to the pins.
+
+Test mode
+---------
+
+In production test the detector's trips are read without an analog measurement. The tester forces a ramp on VSTORE and supplies a clock, and the sequencer counts clock cycles from the start of the ramp to each edge of PGT. One count is 1 mV, because the ramp rises at 10 V/ms and the clock runs at 10 MHz.
+
+.. list-table:: Test conditions
+   :header-rows: 1
+
+   * - item
+     - value
+   * - VDDT
+     - 1.6 to 1.95 V
+   * - TCLK
+     - 10 MHz
+   * - VSTORE ramp
+     - 0 V to 1.8 V and back to 0 V, 10 V/ms each way (360 us), from a source of at most 100 Ohm
+   * - ramp start
+     - within 0.2 us after TRST_N is released
+   * - RF input
+     - off, RFP and RFN at ground through the balun
+   * - VOUT
+     - open
+
+The procedure is:
+
+1. Hold TRST_N low with TCLK running, RF off, VOUT open and VSTORE forced to 0 V.
+2. Release TRST_N. The release is count zero.
+3. Start the ramp within 0.2 us of the release.
+4. Wait for DONE. It rises after the falling trip, or 409.5 us after the release if no fall was seen.
+5. Sample TDO at the falling edge of TCLK, starting at the first falling edge at which DONE is high, for 24 clocks. The first 12 bits are the rising count NRISE and the last 12 the falling count NFALL, each MSB first.
+
+The trips are decoded as::
+
+   VRISE = (NRISE - 3) mV
+   VFALL = (3603 - NFALL) mV
+   VHYS  = VRISE - VFALL
+
+The constant 3 is the sequencer's fixed latency (two synchroniser stages and one glitch-filter sample). A count of 4095 means that the edge was not seen: PGT never rose after being low for 16 clocks past count 900 (0.9 V), or never fell after being high for 16 clocks.
+
+The ramp must start within 0.2 us of the release, because the count runs from the release and not from the ramp. A ramp that starts td late reads the rising trip high by td × 10 V/ms and the falling trip low by the same amount, and so the hysteresis too large by twice that. At 0.2 us that is 2 mV on each trip. With VOUT open the 100 Ohm source costs about 1.5 mV at the rising trip, where the detector switches. A load on VOUT would add its current through the source (11 mV into 10 kOhm), so VOUT must stay open. At the top of the ramp the limiter's shunt draws about 0.5 mA, which the tester must supply, and VSTORE stays about 50 mV below the source there without affecting the trips.
+
+The sequencer ignores PGT until the count reaches 900 and PGT has then been low for 16 clocks, so a PGT that is high at release, or pulses while VSTORE is low, cannot be taken for the rising trip. A PGT pulse shorter than one clock period is never captured.
+
+Envelope model
+--------------
+
+model/harvester.va (module ``harvester_env rf vstore vout pg gnd``) follows the harvester's envelope, not its carrier, so records of tens of milliseconds run in seconds. `make model` compiles it with OpenVAF into build/model/harvester.osdi, which ngspice loads as an OSDI device. The voltage on RF is the available power in microwatts. The model contains the network as a delivered-to-available factor, the rectifier as an open-circuit voltage and output resistance that depend on the delivered power, the limiter as a soft clamp, the load switch as a resistance, the quiescent current, and the detector with its hysteresis held as a continuous state. Its parameters are fitted at each corner from transistor runs of the extracted core (`signoff sim signoff/harvester.toml model --corner CORNER`), and the fitted values are printed by that run. doc/design_notes.rst gives the equations and the fit.
+
+The model's efficiency at −10 dBm delivered into 11 kOhm, a point that the fit excludes, agrees with the transistors within the figures of the table below. `make coldstart PIN=-10 CSTORE=1u` fits the model at tt and runs it from empty storage; its record is the curve in Typical characteristics.
+
+Sequencer
+---------
+
+rtl/sequencer.sv is synthesisable SystemVerilog for the sky130_fd_sc_hd library at 10 MHz. It contains a two-flop synchroniser on PGT, a 12-bit count from the release of TRST_N that stops at 4095, the two armed captures and a 24-bit shift register. TRST_N clears every register asynchronously, and both outputs come straight from registers.
+
+.. list-table:: Sequencer registers
+   :header-rows: 1
+
+   * - register
+     - bits
+     - function
+   * - sync, last
+     - 3
+     - PGT synchroniser and the previous synchronised sample
+   * - count
+     - 12
+     - clocks since TRST_N release, held at 4095
+   * - state, steady
+     - 3, 5
+     - capture state and the run length of a steady PGT level
+   * - rise
+     - 12
+     - rising capture, 4095 until taken
+   * - shift
+     - 24
+     - rising and falling counts, shifted out on TDO
+   * - done
+     - 1
+     - counts ready and shifting
+
+Layout
+------
+
+The drawn core is the rectifier (both stages, the stage-0 bias network, the RF clamp and the decoupling) and the detector. layout/rectifier.tcl and layout/detector.tcl draw them in Magic from the PDK's device generators (`make layout`). The rectifier is mirror-symmetric about its differential axis, with RFP and RFN entering from one edge and VSTORE, V1 and GND leaving from the opposite one. Each cross-coupled pair is interdigitated with a dummy at each end in its own tap ring, and the couplers are mirrored about the axis. The detector's mirror is common-centroid, with the hysteresis fingers at its outside next to the sense device. The limiter, load switch and level shifter are not drawn yet and are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - extracted wiring capacitance
+     - DRC and LVS
+   * - rectifier
+     - 13,253 um²
+     - 1,040 fF
      - clean, match
    * - detector
      - 2,644 um²

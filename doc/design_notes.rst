@@ -286,6 +286,9 @@ Sensitivity with the bias at its equilibrium
 CPU time of the bias search
    The delivered-power search alone took one or two 532 ns runs at -10 dBm. With the bias searched in the same runs, a point takes 4 to 6 runs at the harvester's corners (600 ns each after the first), 4 to 10 on the rectifier alone, and the -14 dBm point more than 12 of its 20 ps runs. At the 150 CPU-seconds per carrier microsecond that the clean-clone CI run gave for the extracted core at 10 ps, a 6-run point costs about 9 minutes, close to the 10-minute limit of a run, and the five efficiency runs of signoff/harvester.toml about three times their earlier 10.6 minutes. bias_settle adds up to 11 us of the rectifier alone after its search, and sens a slow ramp and 5 to 8 runs of the whole harvester. Figures: `rusage totalcputime` of the runs above, on this machine shared with other work, so elapsed time and CPU time differ.
 
+Model testbench past its time-out, and the CPU of the searches at reltol 1e-5
+   The first clean-clone run with the searches at reltol 1e-5 (commit 5a4e30e) logged 166 minutes of simulation. Its model testbench at ss_cold was stopped at its 10-minute time-out, with 585 s of ngspice logged, 357 s of it in the efficiency search at the compared point (8 runs), so model_agreement and model_noload had no value there and the harvester configuration failed. The -14 dBm search into 100 kOhm took 13 runs and 11.3 minutes, because the bias drift there scatters by about 1.5 mV/us from one start and the search wanted 0.1 mV/us. The search now takes 1 mV/us as found above 50 kOhm, where the figure is VRECT with tenths of a volt of margin, the settling record of bias_settle steps at 20 ps, `make sim` runs no mismatch samples unless SAMPLES is set (the first command of CI ran 31 trip runs), and the model testbench's time-out is 15 minutes. The next clean-clone run (commit d4df042) logged 156.3 minutes of simulation and 3.9 of flow, 155.8 CPU-minutes for the whole of `.ci/run`. Its longest run was the model testbench at ss_cold, 593 s of ngspice with eight runs sharing the machine's eight cores, so that run stays within 10 minutes only narrowly.
+
 Sequencer
 ---------
 

@@ -16,77 +16,88 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (`make test`: layout, extraction, the model and the sequencer compiled, then `signoff run` on every configuration), on commit 5aa4924, and again on ad9ec17 and 1a16d29 with every figure the same. The harvester, crossings, rectifier and detector configurations each end in SIGNOFF PASS, with nothing left in `signoff/pending`. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester configuration; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). On that commit the efficiency testbenches started the stage-0 gates at -0.34 V by .ic. They now search the level where the gates' drift changes sign and take the figure there (doc/design_notes.rst, Testbenches): with `signoff sim signoff/harvester.toml pce`, not yet from a CI run, the efficiency at -10 dBm reads 52.52% at tt, 41.88% at ss_cold and 58.02% at ff_hot, and the efficiency goal of 55% at tt is missed.
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit d4df042. The rectifier and detector configurations end in SIGNOFF PASS. The harvester and crossings configurations end in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending` (the efficiency goal and the sensitivity, the own currents at fs 85 C and ff -40 C, and the stage-2 fault, which is no longer caught). The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
-| efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 46.4% | ss_cold | 46.4 to 56.8% | extracted core |
-| VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.713 V | ss_cold | 0.713 to 0.792 V | extracted core |
+| efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 44.8% | ss_cold | 44.8 to 58.7% | extracted core |
+| VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.702 V | ss_cold | 0.702 to 0.805 V | extracted core |
+| stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.548 V | ss_cold | -0.548 to -0.270 V | extracted core |
 | RF on to PG rising, -10 dBm available, 10 pF from 0.9 V | at most 2 us | 1.46 us | ss_cold | 0.22 to 1.46 us | extracted core |
 | rising trip, slow ramp | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.297 V | extracted core |
-| hysteresis | 80 to 300 mV | 166 mV | ss_cold | 166 to 172 mV | extracted core |
-| rising trip, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.122 V | ff_hot | 1.122 to 1.337 V | extracted core |
-| hysteresis, 30 mismatch samples a corner | 80 to 300 mV | 139 mV | ss_cold | 139 to 182 mV | extracted core |
-| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.065 uA | tt | | extracted core |
-| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.46 uA | ff_hot | | extracted core |
+| hysteresis | 80 to 300 mV | 166 mV | ss_cold | 166 to 174 mV | extracted core |
+| rising trip, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.123 V | ff_hot | 1.123 to 1.334 V | extracted core |
+| hysteresis, 30 mismatch samples a corner | 80 to 300 mV | 144 mV | ss_cold | 144 to 184 mV | extracted core |
+| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.059 uA | tt | | extracted core |
+| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.18 uA | ff_hot | | extracted core |
 | load-switch drop at 1 mA, VSTORE 1.2 V | at most 50 mV | 34.0 mV | ss_cold | 16.0 to 34.0 mV | schematic (switch alone) |
 | PG cycles from empty storage, 9 us of carrier | at least 2 | 3 | tt | | extracted core |
 | PG cycles from 0.9 V, 6 us of carrier | at least 2 | 2 | every corner | 2 | extracted core |
 | VOUT while VSTORE ramps to 0.95 V, 10 us and 10 ms ramps | at most 50 mV | 0.38 mV | ff_hot | | extracted core |
 | PG at the top of the ramp | at least 1.62 V | 1.733 V | ff_hot | 1.733 to 1.745 V | extracted core |
 | limiter phase margin, 10 and 500 uA (limiter alone) | at least 45 deg | 59.9 deg | ff_hot, 500 uA | 59.9 to 85.0 deg | schematic (limiter alone) |
-| cold start to PG, -10 dBm available, 1 uF from empty, tt | at most 100 ms | 27.6 ms | tt | | model fitted at tt |
-| model efficiency minus transistors, -10 dBm delivered, 11 kOhm | at most 5 points | 0.41 points | ff_hot | 0.24 to 0.41 points | model against extracted core |
+| cold start to PG, -10 dBm available, 1 uF from empty, tt | at most 100 ms | 28.3 ms | tt | | model fitted at tt |
+| model efficiency minus transistors, -10 dBm delivered, 11 kOhm | at most 5 points | 1.66 points | ff_hot | 0.19 to 1.66 points | model against extracted core |
 | test mode, decoded rising trip minus VSTORE at PG rising | at most 10 mV | 3.9 mV | ff_hot | 2.8 to 3.9 mV | extracted core with the sequencer |
-| test mode, decoded falling trip minus VSTORE at PG falling | at most 10 mV | 2.0 mV | tt | 1.5 to 2.0 mV | extracted core with the sequencer |
+| test mode, decoded falling trip minus VSTORE at PG falling | at most 10 mV | 1.8 mV | tt | 1.5 to 1.8 mV | extracted core with the sequencer |
 | sequencer testbench, failed cases of 22 | none, at least 16 cases | 0 | | | RTL in Icarus |
 | sequencer, unknown output bits after reset | none | 0 | | | RTL in Icarus |
 | sequencer setup and hold slack, ss and ff Liberty, 5% derate | at least 0 | 76.99 and 0.207 ns | ss and ff | | routed, OpenROAD |
 | sequencer detailed-route violations | none | 0 | | | routed, OpenROAD |
-| VSTORE peak, cold start straight into 0 dBm, 10 pF (project) | at most 1.8 V | 1.675 V | ff_hot | 1.360 to 1.675 V | extracted core |
-| VSTORE peak after start-up, 0 dBm, 10 pF (project) | at most 1.8 V | 1.706 V | tt | 1.651 to 1.706 V | extracted core |
-| gate stress at 0 dBm available, whole run (project) | at most 1.95 V | 1.947 V | tt | 1.849 to 1.947 V | extracted core |
-| undershoot after a 1 dB RF step, ss_cold and ff_hot (project) | at most 30% of the rise | 5.0% | ss_cold | 1.3 to 5.0% | extracted core |
-| overshoot after a 100 uA load step, ss_cold and ff_hot (project) | at most 30% of the dip | 21.7% | ff_hot | -1.9 to 21.7% | extracted core |
+| VSTORE peak, cold start straight into 0 dBm, 10 pF (project) | at most 1.8 V | 1.674 V | ff_hot | 1.360 to 1.674 V | extracted core |
+| VSTORE peak after start-up, 0 dBm, 10 pF (project) | at most 1.8 V | 1.703 V | tt | 1.648 to 1.703 V | extracted core |
+| gate stress at 0 dBm available, whole run (project) | at most 1.95 V | 1.943 V | tt | 1.851 to 1.943 V | extracted core |
+| undershoot after a 1 dB RF step, ss_cold and ff_hot (project) | at most 30% of the rise | 5.1% | ss_cold | 1.4 to 5.1% | extracted core |
+| overshoot after a 100 uA load step, ss_cold and ff_hot (project) | at most 30% of the dip | 21.2% | ff_hot | -1.9 to 21.2% | extracted core |
 | own RF-off current at 1.45 V, ff_hot (project) | at most 3 uA | 2.46 uA | ff_hot | | extracted core |
-| efficiency at -8 dBm delivered, 11 kOhm (stretch) | at least 55% | 62.8% | tt | | extracted core |
-| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.26 V | tt | | extracted core |
-| VSTORE peak at +5 dBm, cold and after start-up (stretch) | at most 1.8 V | 1.762 V | tt | 1.408 to 1.762 V | extracted core |
-| gate stress at +5 dBm (stretch) | at most 1.95 V | 2.093 V, unmet | tt | 1.982 to 2.093 V | extracted core |
-| rectifier alone, efficiency at -10 dBm delivered (signoff/rectifier.toml) | at least 30% | 46.4% | ss_cold | 46.4 to 56.7% | extracted |
+| own current at 1.45 V 10 us after a -10 dBm carrier stops (project) | at most 3 uA | 2.91 uA | ff_hot | 1.24 to 2.91 uA | extracted core |
+| model no-load level minus the transistors' at the model's sensitivity (project) | at most 30 mV | 2.2 mV | ss_cold | 0.7 to 2.2 mV | model against extracted core |
+| sensitivity, VSTORE held at the rising trip (project, open) | at most -12 dBm | -9.98 dBm, unmet | ss_cold | -10.56 to -9.98 dBm | extracted core |
+| efficiency at -10 dBm delivered, tt (project goal, open) | at least 55% | 54.3%, unmet | tt | | extracted core |
+| efficiency at -8 dBm delivered, 11 kOhm (stretch) | at least 55% | 63.3% | tt | | extracted core |
+| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.13 V | tt | | extracted core |
+| sensitivity (stretch) | at most -15 dBm | -9.98 dBm, unmet | ss_cold | -10.56 to -9.98 dBm | extracted core |
+| VSTORE peak at +5 dBm, cold and after start-up (stretch) | at most 1.8 V | 1.761 V | tt | 1.408 to 1.761 V | extracted core |
+| gate stress at +5 dBm (stretch) | at most 1.95 V | 2.098 V, unmet | tt | 1.990 to 2.098 V | extracted core |
+| rectifier alone, efficiency at -10 dBm delivered (signoff/rectifier.toml) | at least 30% | 44.8% | ss_cold | 44.8 to 58.8% | extracted |
+| stage-0 bias from rest to within 10 mV of its equilibrium (signoff/rectifier.toml, stretch) | at most 10 us | 11 us, a lower bound, unmet | every corner | | extracted |
 | detector alone, rising trip (signoff/detector.toml) | 1.00 to 1.50 V | 1.148 V | ff_hot | 1.148 to 1.297 V | extracted |
 
-At the crossings (signoff/crossings.toml, schematic, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.061 V (ss 85 C) to 1.396 V (ff -40 C), the hysteresis is at least 102 mV (sf -40 C), iq at most 0.53 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 11,546 um2 with 958 fF of extracted wiring, the detector 2,644 um2 with 204 fF. The four planted faults are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, stage 2's PMOS gates on their own stage's nodes leave the model's VOC below the rising trip so that PG never rises within the 300 ms cold-start record, the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS.
+At the crossings (signoff/crossings.toml, drawn cells from their extraction, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.081 V (ss 85 C) to 1.434 V (ff -40 C), the hysteresis is at least 127 mV (sf -40 C), iq at most 0.23 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). The own current at 1.45 V is 3.09 uA at fs 85 C, over its 3 uA, because the limiter, the detector and the load switch's driver draw 1.47, 0.96 and 0.65 uA there. The own current 10 us after the carrier stops is 1.38 uA at ss 85 C, 2.65 uA at sf -40 C, 3.79 uA at ff -40 C and 111.7 uA at fs 85 C, the last two over 3 uA; at fs 85 C the park path's detector does not see the carrier, so the stage-0 gates stay pumped. Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 13,253 um2 with 1,040 fF of extracted wiring, the detector 2,644 um2 with 204 fF.
 
-The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`make curves`, `make coldstart`, then `make plots`).
+Five planted faults are run. Four are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, the stage-0 park path left out fails the own current after the carrier stops (35, 181 and 2.6 uA at tt, ff_hot and ss_cold), the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS. Stage 2's PMOS gates on their own stage's nodes is no longer caught: with the bias at its searched equilibrium the model fitted to the faulty transistors still reaches PG in about 92 ms, under the 100 ms of the cold-start row, and the fault stands in `signoff/pending` as a listed miss.
+
+The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`make curves`, `make coldstart`, then `make plots`). The efficiency curves there predate the bias search.
 
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit 1a16d29, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 969 s of wall time, and the whole of `.ci/run` 16.5 minutes with 100.7 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The runs on 5aa4924 and ad9ec17 took 116.5 and 123.9 CPU-minutes on the same machine.
+From the clean-clone run of `.ci/run` on commit d4df042, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1984 s of wall time, and the whole of `.ci/run` 34.1 minutes with 155.8 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The longest single run is the model testbench at ss_cold, 9.9 minutes; every other run is under 8.6 minutes.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | limit | 6 | 19.8 |
-| harvester | harvest | 4 | 16.7 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 11.4 |
-| harvester | pce | 5 | 10.6 |
-| harvester | model (fit and compared point, one run a corner) | 3 | 9.3 |
-| harvester | pgtime | 3 | 8.6 |
-| harvester | testmode | 3 | 4.5 |
-| harvester | seqflow (OpenROAD flow and timing) | 1 | 4.1 |
-| harvester | coldstart (fit at tt and the model's record) | 1 | 1.8 |
-| harvester | iq, startup, switch, limloop | 17 | 0.5 |
+| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 25.0 |
+| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 24.1 |
+| harvester | pce (power and bias searches) | 5 | 23.5 |
+| harvester | limit | 6 | 19.3 |
+| harvester | harvest | 4 | 9.5 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 8.3 |
+| harvester | pgtime | 3 | 6.0 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 4.0 |
+| harvester | seqflow (OpenROAD flow and timing) | 1 | 3.9 |
+| harvester | testmode | 3 | 2.4 |
+| harvester | iq (with the carrier-stop case), startup, switch, limloop | 18 | 1.5 |
 | harvester | seqbench, seqreset | 2 | 0.0 |
-| harvester | coldstart under the stage-2 fault | 1 | 1.8 |
+| harvester | coldstart under the stage-2 fault | 1 | 4.7 |
+| harvester | iq under the park fault | 3 | 0.9 |
 | harvester | trip under the detector fault | 3 | 0.5 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 6.5 |
-| crossings | iq, startup, switch, limloop | 20 | 0.7 |
-| rectifier | pce_rectifier | 3 | 1.3 |
+| harvester | make sim BENCH=trip CORNER=ss TEMP=-40, the first command | 1 | 0.1 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 3.4 |
+| crossings | iq, startup, switch, limloop | 20 | 1.7 |
+| rectifier | bias_settle (bias search, then up to 11 us from rest) | 3 | 16.6 |
+| rectifier | pce_rectifier | 3 | 4.7 |
 | detector | trip_detector | 3 | 0.1 |
-| total | | 208 | 98.4 |
-
-The longest single runs are the -14 dBm search and harvest from empty storage (5.1 minutes each); no run passes 10.
+| total | | 223 | 160.2 |
 
 ## Blocks
 
@@ -110,7 +121,7 @@ Every command is a make target, run from the project root.
 
 | command | does |
 |---|---|
-| `make sim BENCH=pce CORNER=ss TEMP=-40 PIN=-10` | one testbench at one corner (CORNER tt, ss or ff; TEMP moves the temperature; PIN is the delivered power for pce and the available power for pgtime, harvest and limit) |
+| `make sim BENCH=pce CORNER=ss TEMP=-40 PIN=-10` | one testbench at one corner (CORNER tt, ss or ff; TEMP moves the temperature; PIN is the delivered power for pce and the available power for pgtime, harvest and limit; SAMPLES=30 adds mismatch samples where the testbench has them). It first builds the layout, extraction, model and sequencer where they are missing or older than their sources |
 | `make layout` | draws the rectifier and the detector in Magic from the kit's device generators, into build/layout/ |
 | `make extract` | the drawn cells' match and capacitance extraction by `signoff extract`, and the rectifier's folded netlist in build/merged/ |
 | `make test` | the project's test command: layout and extraction, `signoff run` on every configuration, the open items, the unit tests and the simulation time per testbench |
@@ -120,12 +131,12 @@ Every command is a make target, run from the project root.
 | `make rtl` | compiles rtl/sequencer.sv with Icarus into build/rtl/sequencer.vvp, which the testmode testbench loads |
 | `make seq` | the sequencer's two Icarus testbenches and its OpenROAD flow, outside signoff |
 | `make curves` | the datasheet's sweeps on the extracted core (efficiency against delivered power and load, trips against temperature), into build/curves/ |
-| `make plots` | the datasheet's PNG curves from `make curves` and `make coldstart`, and the layout pictures, by doc/plots.tcl (needs gnuplot) |
+| `make plots` | the datasheet's PNG curves from `make curves` and `make coldstart`, each run first where its output is missing, and the layout pictures, by doc/plots.tcl (needs gnuplot) |
 
 | configuration | kind | holds |
 |---|---|---|
 | signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2 and the sequencer |
-| signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, as project rows (schematic) |
+| signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, the own currents at 1.45 V among them, as project rows, with the drawn cells from their extraction |
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, the stage-0 bias's settling from rest (stretch), and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
 
