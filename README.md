@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit d4df042. The rectifier and detector configurations end in SIGNOFF PASS. The harvester and crossings configurations end in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending` (the efficiency goal and the sensitivity, the own currents at fs 85 C and ff -40 C, and the stage-2 fault, which is no longer caught). The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit d4df042, and again on 4676541, which adds the sensitivity testbench to `make sim`, with every figure the same. The rectifier and detector configurations end in SIGNOFF PASS. The harvester and crossings configurations end in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending` (the efficiency goal and the sensitivity, the own currents at fs 85 C and ff -40 C, and the stage-2 fault, which is no longer caught). The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`mak
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit d4df042, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1984 s of wall time, and the whole of `.ci/run` 34.1 minutes with 155.8 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The longest single run is the model testbench at ss_cold, 9.9 minutes; every other run is under 8.6 minutes.
+From the clean-clone run of `.ci/run` on commit d4df042, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1984 s of wall time, and the whole of `.ci/run` 34.1 minutes with 155.8 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The longest single run is the model testbench at ss_cold, 9.9 minutes; every other run is under 8.6 minutes. The run on 4676541 took 34.5 minutes with 169.8 CPU-minutes and 165.8 logged simulation minutes, and its model testbench at ss_cold took 10.7 minutes, over the project's 10-minute rule for a run (its time-out is 15 minutes); that run is the next to shorten.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
