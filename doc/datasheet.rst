@@ -153,7 +153,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - at most 100
      - coldstart, model fitted at tt
    * - rising trip
-     - slow ramp, no RF
+     - 10 V/ms ramp, no RF
      - 1.147
      - 1.228
      - 1.297
@@ -161,7 +161,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - 1.00 to 1.50
      - trip, extracted core
    * - falling trip
-     - slow ramp, no RF
+     - 10 V/ms ramp, no RF
      - 0.975
      - 1.059
      - 1.131
@@ -169,7 +169,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      -
      - trip, extracted core
    * - hysteresis
-     - slow ramp, no RF
+     - 10 V/ms ramp, no RF
      - 165.7
      - 169.4
      - 171.9
@@ -177,7 +177,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - 80 to 300
      - trip, extracted core
    * - rising trip with mismatch
-     - 30 samples a corner
+     - 10 V/ms ramp, no RF, 30 samples a corner
      - 1.122
      -
      - 1.337
@@ -185,7 +185,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - 1.00 to 1.50
      - trip, extracted core
    * - hysteresis with mismatch
-     - 30 samples a corner
+     - 10 V/ms ramp, no RF, 30 samples a corner
      - 144.1
      -
      - 183.7
@@ -381,7 +381,7 @@ Efficiency and VRECT against load at −10 dBm delivered, tt. Above about 40 kOh
 .. image:: trips.png
    :alt: rising and falling trips against temperature
 
-Rising and falling trips against temperature for the three process corners, without mismatch.
+Rising and falling trips against temperature for the three process corners on the 10 V/ms ramp, without mismatch.
 
 .. image:: coldstart.png
    :alt: cold start of 1 uF at -10 dBm available on the model
@@ -399,10 +399,10 @@ Storage sizing
 
       CSTORE >= ISENSOR * tON / (0.75 * VHYS,min)
 
-   Here VHYS,min = 144 mV, the least hysteresis over the corners and 30 mismatch samples. A sensor that draws 100 uA for 1 ms therefore needs at least 0.93 uF. Charge that the rectifier delivers during the active period comes on top, and is ignored here. The storage capacitor's leakage at 1.2 V adds to the quiescent current.
+   Here VHYS,min is 80 mV, the specification's least hysteresis, because the figures above are read on a 10 V/ms ramp and a sensor drains the storage far more slowly, where the hysteresis is narrower. A sensor that draws 100 uA for 1 ms therefore needs at least 1.67 uF. Charge that the rectifier delivers during the active period comes on top, and is ignored here. The storage capacitor's leakage at 1.2 V adds to the quiescent current.
 
 Sensor input capacitance
-   CVOUT must be at most CSTORE/100. At turn-on the switch takes 0.67 to 0.80 pC and CVOUT takes its share of the storage's charge. Both together dip VSTORE by at most a quarter of the least hysteresis, so PG does not fall back at turn-on.
+   CVOUT must be at most CSTORE/100. At turn-on the switch takes 0.67 to 0.80 pC and CVOUT takes its share of the storage's charge. Both together dip VSTORE by at most a quarter of 144 mV, the least hysteresis on the 10 V/ms ramp, so PG does not fall back at turn-on.
 
 Input power range
    The limiter and the RF clamp hold VSTORE at or below 1.8 V and the peak gate voltage of every rectifier device at or below 1.95 V up to 0 dBm available, at every corner, after start-up and from a cold start with 10 pF. At +5 dBm available VSTORE is still held below 1.8 V, but the gate voltage of the rectifier reaches 2.09 V, so inputs above 0 dBm available are outside the rated range.
@@ -446,6 +446,8 @@ The trips are decoded as::
    VRISE = (NRISE - 3) mV
    VFALL = (3603 - NFALL) mV
    VHYS  = VRISE - VFALL
+
+The decoded trips are those of the 10 V/ms ramp, which reads the hysteresis wider than a slow ramp does. The specification's limits are set on a slow ramp, so a tester that compares the decoded figures with those limits needs a guard band.
 
 The constant 3 is the sequencer's fixed latency (two synchroniser stages and one glitch-filter sample). A count of 4095 means that the edge was not seen: PGT never rose after being low for 16 clocks past count 900 (0.9 V), or never fell after being high for 16 clocks.
 
@@ -530,127 +532,3 @@ Every row of the specification is met in the clean-clone run named under Electri
 * a gate-level simulation of the routed sequencer
 
 The stage-0 bias settles where a few nanoamperes balance, so its simulated level depends on the simulator's tolerance; the efficiency testbenches use reltol 1e-5, at which 10 and 5 ps steps agree, and a level within about 0.15 V of the one used here cannot be ruled out (design notes). The highest gate voltage of the rectifier at 0 dBm and tt is 1.943 V, 7 mV inside the project's limit of 1.95 V. At +5 dBm available it reaches 2.10 V, so that power is outside the rated range.
-
-Matching network
-   The balun and shunt inductor are tuned for the pins' 3.17 kOhm in parallel with 196 fF. The values used for every figure of this datasheet are: lattice inductors 66.6 nH and capacitors 0.469 pF, shunt inductor 160 nH across the pins, each with Q 30 at 900 MHz, from a 50 Ohm source. The network passes 55 to 70% of the available power to the pins.
-
-Test mode
----------
-
-In production test the detector's trips are read without an analog measurement. The tester forces a ramp on VSTORE and supplies a clock, and the sequencer counts clock cycles from the start of the ramp to each edge of PGT. One count is 1 mV, because the ramp rises at 10 V/ms and the clock runs at 10 MHz.
-
-.. list-table:: Test conditions
-   :header-rows: 1
-
-   * - item
-     - value
-   * - VDDT
-     - 1.6 to 1.95 V
-   * - TCLK
-     - 10 MHz
-   * - VSTORE ramp
-     - 0 V to 1.8 V and back to 0 V, 10 V/ms each way (360 us), from a source of at most 100 Ohm
-   * - ramp start
-     - within 0.2 us after TRST_N is released
-   * - RF input
-     - off, RFP and RFN at ground through the balun
-   * - VOUT
-     - open
-
-The procedure is:
-
-1. Hold TRST_N low with TCLK running, RF off, VOUT open and VSTORE forced to 0 V.
-2. Release TRST_N. The release is count zero.
-3. Start the ramp within 0.2 us of the release.
-4. Wait for DONE. It rises after the falling trip, or 409.5 us after the release if no fall was seen.
-5. Sample TDO at the falling edge of TCLK, starting at the first falling edge at which DONE is high, for 24 clocks. The first 12 bits are the rising count NRISE and the last 12 the falling count NFALL, each MSB first.
-
-The trips are decoded as::
-
-   VRISE = (NRISE - 3) mV
-   VFALL = (3603 - NFALL) mV
-   VHYS  = VRISE - VFALL
-
-The constant 3 is the sequencer's fixed latency (two synchroniser stages and one glitch-filter sample). A count of 4095 means that the edge was not seen: PGT never rose after being low for 16 clocks past count 900 (0.9 V), or never fell after being high for 16 clocks.
-
-The ramp must start within 0.2 us of the release, because the count runs from the release and not from the ramp. A ramp that starts td late reads the rising trip high by td × 10 V/ms and the falling trip low by the same amount, and so the hysteresis too large by twice that. At 0.2 us that is 2 mV on each trip. With VOUT open the 100 Ohm source costs about 1.5 mV at the rising trip, where the detector switches. A load on VOUT would add its current through the source (11 mV into 10 kOhm), so VOUT must stay open. At the top of the ramp the limiter's shunt draws about 0.5 mA, which the tester must supply, and VSTORE stays about 50 mV below the source there without affecting the trips.
-
-The sequencer ignores PGT until the count reaches 900 and PGT has then been low for 16 clocks, so a PGT that is high at release, or pulses while VSTORE is low, cannot be taken for the rising trip. A PGT pulse shorter than one clock period is never captured.
-
-Envelope model
---------------
-
-model/harvester.va (module ``harvester_env rf vstore vout pg gnd``) follows the harvester's envelope, not its carrier, so records of tens of milliseconds run in seconds. `make model` compiles it with OpenVAF into build/model/harvester.osdi, which ngspice loads as an OSDI device. The voltage on RF is the available power in microwatts. The model contains the network as a delivered-to-available factor, the rectifier as an open-circuit voltage and output resistance that depend on the delivered power, the limiter as a soft clamp, the load switch as a resistance, the quiescent current, and the detector with its hysteresis held as a continuous state. Its parameters are fitted at each corner from transistor runs of the extracted core (`signoff sim signoff/harvester.toml model --corner CORNER`), and the fitted values are printed by that run. doc/design_notes.rst gives the equations and the fit.
-
-The model's efficiency at −10 dBm delivered into 11 kOhm, a point that the fit excludes, agrees with the transistors within the figures of the table below. `make coldstart PIN=-10 CSTORE=1u` fits the model at tt and runs it from empty storage; its record is the curve in Typical characteristics.
-
-Sequencer
----------
-
-rtl/sequencer.sv is synthesisable SystemVerilog for the sky130_fd_sc_hd library at 10 MHz. It contains a two-flop synchroniser on PGT, a 12-bit count from the release of TRST_N that stops at 4095, the two armed captures and a 24-bit shift register. TRST_N clears every register asynchronously, and both outputs come straight from registers.
-
-.. list-table:: Sequencer registers
-   :header-rows: 1
-
-   * - register
-     - bits
-     - function
-   * - sync, last
-     - 3
-     - PGT synchroniser and the previous synchronised sample
-   * - count
-     - 12
-     - clocks since TRST_N release, held at 4095
-   * - state, steady
-     - 3, 5
-     - capture state and the run length of a steady PGT level
-   * - rise
-     - 12
-     - rising capture, 4095 until taken
-   * - shift
-     - 24
-     - rising and falling counts, shifted out on TDO
-   * - done
-     - 1
-     - counts ready and shifting
-
-Layout
-------
-
-The drawn core is the rectifier (both stages, the stage-0 bias network, the RF clamp and the decoupling) and the detector. layout/rectifier.tcl and layout/detector.tcl draw them in Magic from the PDK's device generators (`make layout`). The rectifier is mirror-symmetric about its differential axis, with RFP and RFN entering from one edge and VSTORE, V1 and GND leaving from the opposite one. Each cross-coupled pair is interdigitated with a dummy at each end in its own tap ring, and the couplers are mirrored about the axis. The detector's mirror is common-centroid, with the hysteresis fingers at its outside next to the sense device. The limiter, load switch and level shifter are not drawn yet and are simulated from their schematics with estimated wire loads.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - area
-     - extracted wiring capacitance
-     - DRC and LVS
-   * - rectifier
-     - 13,253 um²
-     - 1,040 fF
-     - clean, match
-   * - detector
-     - 2,644 um²
-     - 204 fF
-     - clean, match
-
-.. image:: rectifier_layout.png
-   :alt: rectifier layout
-
-.. image:: detector_layout.png
-   :alt: detector layout
-
-Verification status
--------------------
-
-Every row of the specification is met in the clean-clone run named under Electrical characteristics, and the four planted faults (the detector's hysteresis switch on PG, stage 2's PMOS gates on their own stage's nodes, the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout) are each caught by the row aimed at them. The following were not run and are not covered by this datasheet:
-
-* the temperature crossings on the extracted core (they were run on the schematic), and the efficiency and limiter testbenches at the crossings
-* mismatch of the limiter and the level shifter
-* antenna and density rules of the drawn cells
-* noise, which no testbench estimates
-* the cold start on transistors at 1 uF (the model's cold start is compared with the transistors only through its fit and the efficiency at −10 dBm)
-* a gate-level simulation of the routed sequencer
-
-The highest gate voltage of the rectifier at 0 dBm and tt is 1.947 V, 3 mV inside the project's limit of 1.95 V. At +5 dBm available it reaches 2.09 V, so that power is outside the rated range.

@@ -152,3 +152,8 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - Sensitivity: no datasheet figure gave the lowest power at which the tag wakes.
      - sens holds VSTORE at the rising trip of the same run and searches the available power for zero net current, with the bias at its equilibrium. It reads -10.0 to -10.6 dBm, because with VSTORE at the trip the bias settles deep and the stack conducts backwards (design notes).
      - sens at every corner; project row sensitivity (at most -12 dBm) in signoff/pending, stretch row at -15 dBm
+   * - R26
+     - medium
+     - The trips are read on the 10 V/ms test ramp, which widens the hysteresis, and storage sized from those figures can let PG fall early on a slow drain.
+     - Trip figures labelled as 10 V/ms figures. Storage sizing uses the specification's least hysteresis of 80 mV.
+     - datasheet, Storage sizing and Test mode

@@ -24,10 +24,10 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME (its fi
 | VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.702 V | ss_cold | 0.702 to 0.805 V | extracted core |
 | stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.548 V | ss_cold | -0.548 to -0.270 V | extracted core |
 | RF on to PG rising, -10 dBm available, 10 pF from 0.9 V | at most 2 us | 1.46 us | ss_cold | 0.22 to 1.46 us | extracted core |
-| rising trip, slow ramp | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.297 V | extracted core |
-| hysteresis | 80 to 300 mV | 166 mV | ss_cold | 166 to 174 mV | extracted core |
-| rising trip, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.123 V | ff_hot | 1.123 to 1.334 V | extracted core |
-| hysteresis, 30 mismatch samples a corner | 80 to 300 mV | 144 mV | ss_cold | 144 to 184 mV | extracted core |
+| rising trip, 10 V/ms ramp, no RF | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.297 V | extracted core |
+| hysteresis, 10 V/ms ramp, no RF | 80 to 300 mV | 166 mV | ss_cold | 166 to 174 mV | extracted core |
+| rising trip, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.123 V | ff_hot | 1.123 to 1.334 V | extracted core |
+| hysteresis, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 80 to 300 mV | 144 mV | ss_cold | 144 to 184 mV | extracted core |
 | quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.059 uA | tt | | extracted core |
 | quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.18 uA | ff_hot | | extracted core |
 | load-switch drop at 1 mA, VSTORE 1.2 V | at most 50 mV | 34.0 mV | ss_cold | 16.0 to 34.0 mV | schematic (switch alone) |
