@@ -154,6 +154,6 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - sens at every corner; project row sensitivity (at most -12 dBm) in signoff/pending, stretch row at -15 dBm
    * - R26
      - medium
-     - The trips are read on the 10 V/ms test ramp, which widens the hysteresis, and storage sized from those figures can let PG fall early on a slow drain.
-     - Trip figures labelled as 10 V/ms figures. Storage sizing uses the specification's least hysteresis of 80 mV.
-     - datasheet, Storage sizing and Test mode
+     - Trips are read on the 10 V/ms ramp, which widens the hysteresis, so storage sized on them lets PG fall early.
+     - Trips labelled 10 V/ms. Storage sized on 80 mV.
+     - datasheet, Storage sizing
