@@ -29,6 +29,28 @@ xmrest v1 gnd park v1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 
 xmpa v1 park g0a v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
+* stage-0 start kick
+* at rest the gates sit at v1, and within 50 ns of the carrier stage 2 pulls v1 below them while
+* the clamp pair needs hundreds of microseconds to pump them down, so stage 1 stays off. the first
+* cycles pull rfon low, the kick plates follow it through xmka and xmkb, and their fall couples the
+* gates down by about 0.6 of vstore. kickg closes the window once rfoff is high, and the plates
+* then float under the carrier, so they neither load the gates' swing nor follow rfon below ground
+* 20 x 20 um: about twice the gates' own 0.35 pf
+xcka g0a kicka sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xckb g0b kickb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 0.42/0.5: the plates reach rfon within tens of nanoseconds, and a small gate keeps rfon's
+* fall off kickg
+xmka kicka kickg rfon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmkb kickb kickg rfon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* window: kickg is rfoff inverted, so it falls only after rfoff has risen; 0.42/4 delays the fall
+xmwp kickg rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmwn kickg rfoff gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* plate recharge to vstore without a carrier, off under it through xmrx. the plates swing below
+* ground with the gates, and xmra and xmrb, gates on gnd, keep rfoff's gate off them
+xmrx kickx rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmra kicka gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmrb kickb gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+
 * stage 1, gnd to v1
 * 2 pf couplers: 58 fc a cycle at 52 ua gives 30 mv droop; four 16 um units, as the kit's mim is 30 um at most
 xc1a a1 rfp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4
