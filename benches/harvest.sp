@@ -2,9 +2,7 @@ harvest: whole circuit charging storage and cycling the sensor supply
 
 .param pav={pav_dbm}
 .param start={vstart}
-
-* empty storage needs no precharge, so the carrier starts at 0.2 us
-.param ton={start > 0.45 ? 1.5u : 0.2u}
+.param ton=0.2u
 .include benches/rf_on.spice
 
 * 100 pf storage; the sensor is 20 kohm with cvout kept to cstore/100
@@ -14,7 +12,7 @@ csensor vout 0 1p
 
 * 6 us of rf from 0.9 v, 9 us from empty, where the first pg comes after about 3.3 us and
 * each cycle takes about 1.8 us
-vstop stop 0 {start > 0.45 ? 7.5u : 9.2u}
+vstop stop 0 {start > 0.45 ? 6.2u : 9.2u}
 
 .control
 set wr_singlescale

@@ -30,23 +30,25 @@ xmpa v1 park g0a v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps
 xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * stage-0 start kick
-* at rest the gates sit at v1, and within 50 ns of the carrier stage 2 pulls v1 below them while
-* the clamp pair needs hundreds of microseconds to pump them down, so stage 1 stays off. the first
-* cycles pull rfon low, the kick plates follow it through xmka and xmkb, and their fall couples the
-* gates down by about 0.6 of vstore. kickg closes the window once rfoff is high, and the plates
-* then float under the carrier, so they neither load the gates' swing nor follow rfon below ground
-* 20 x 20 um: about twice the gates' own 0.35 pf
+* at rest the gates sit at v1, and within 50 ns of a carrier stage 2 pulls v1 below them, while the
+* clamp pair takes hundreds of microseconds to pump them down, so stage 1 would stay off. the kick
+* plates are pulled from vstore to kickon as the carrier starts and couple the gates about 0.6 of
+* vstore down. kickg closes the window once rfoff is high, so the plates float under the carrier
+* and neither load the gates' swing nor follow kickon below ground. kickon has a detector of its
+* own, so that the plates never load rfon when the carrier ends
 xcka g0a kicka sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xckb g0b kickb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* 0.42/0.5: the plates reach rfon within tens of nanoseconds, and a small gate keeps rfon's
-* fall off kickg
-xmka kicka kickg rfon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
-xmkb kickb kickg rfon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
-* window: kickg is rfoff inverted, so it falls only after rfoff has risen; 0.42/4 delays the fall
+* 1/0.15: pulls the plates down within 0.1 us and leaks a few na at rest
+xmkda kickon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
+xmkdb kickon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
+* small gates, so that kickon's fall barely couples onto kickg
+xmka kicka kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmkb kickb kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* window: rfoff inverted
 xmwp kickg rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmwn kickg rfoff gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
-* plate recharge to vstore without a carrier, off under it through xmrx. the plates swing below
-* ground with the gates, and xmra and xmrb, gates on gnd, keep rfoff's gate off them
+* plate recharge without a carrier. the plates swing below ground with the gates, so xmra and
+* xmrb, gates on gnd, stand between them and xmrx, whose gate is at vstore under the carrier
 xmrx kickx rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmra kicka gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmrb kickb gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
