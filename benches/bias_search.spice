@@ -2,10 +2,11 @@
 *
 * the deck is an efficiency testbench's body (benches/pce.sp, benches/pce_rectifier.sp) without
 * its .include of benches/pce_search.spice, with amp as the amplitude to keep. it defines the
-* nodes rfp, rfn, vstore, v1 and bias (the mean of the two stage-0 gates), the probes vinp and
-* vinn, the sources stop and tstep (record and time step, s; stop at least 575 ns), the
-* parameters amp, pin_dbm and rload, and an .ic of vstore, v1 and both gates from the parameters
-* vinit, v1init and vgate (benches/pce_start.spice).
+* nodes rfp, rfn, vstore, v1, bias (the mean of the two stage-0 gates) and kick (the mean of the
+* two start-kick plates), the probes vinp and vinn, the sources stop and tstep (record and time
+* step, s; stop at least 575 ns), the parameters amp, pin_dbm and rload, and an .ic of vstore, v1,
+* both gates and both plates from the parameters vinit, v1init, vgate and vkick
+* (benches/pce_start.spice).
 *
 * each run restarts vstore and v1 where the last one ended, and runs after the first stop at
 * 600 ns when stop is longer. each run moves the gates' start, until
@@ -19,7 +20,7 @@
 *   result vstore_drift  drift of vstore, mv/us
 *   result v1_drift      drift of v1, mv/us
 * and the name = value lines search_steps, bias_v, bias_start_v, bias_drift_mv_per_us,
-* vstore_drift_mv_per_us and v1_drift_mv_per_us. that run stays the current plot, with its
+* vstore_drift_mv_per_us, v1_drift_mv_per_us and kick_drift_mv_per_us. that run stays the current plot, with its
 * window in the variables from and tstop, for a later .control block. without convergence in
 * 14 runs it prints a line that says so and no result; either way it ends with rusage
 * totalcputime. a record too short for the drift windows stops ngspice with exit code 1

@@ -14,7 +14,9 @@ xdut rfp rfn vstore v1 0 0 rectifier
 rload vstore 0 {rload}
 
 .ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
+.ic v(xdut.kicka)={vkick} v(xdut.kickb)={vkick}
 bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
+bkick kick 0 v=(v(xdut.kicka) + v(xdut.kickb))/2
 
 * the gates' mean through 5 ns of filter, so that the stop condition does not trip on the carrier
 rfilter bias biasavg 5k

@@ -1,5 +1,6 @@
 * from rest at the amplitude that benches/pce_search.spice found: vstore and v1 at the first
-* starts of that search, the stage-0 gates at v1, where the pull-ups park them without a carrier.
+* starts of that search, the stage-0 gates at v1, where the pull-ups park them without a carrier,
+* and the start-kick plates at vstore, where their recharge leaves them.
 * the deck supplies biasavg, the gates' mean through a filter of a few ns, so that the stop
 * condition does not trip on the carrier. the run stops once biasavg is within 10 mv of the
 * equilibrium and ends at 11 us otherwise, when 11 us is printed as a lower bound, past the
@@ -12,6 +13,7 @@ if $done eq 1
   alterparam vinit = $first_vstore
   alterparam v1init = $first_v1
   alterparam vgate = $first_v1
+  alterparam vkick = $first_vstore
   reset
   save v(biasavg)
   stop when v(biasavg) < $band

@@ -23,11 +23,11 @@ rsensor sensor 0 10k
 .param vfirst={park*1.45 + (1 - park)*vrest}
 vhold vstore 0 pwl(0 {park*1.45} 10u {vfirst} 100u {vfirst} 110u 1.45 160u 1.45 170u 1.8 220u 1.8)
 
-* stage-0 gates at their pumped equilibrium at -10 dbm (park = 1), at rest otherwise. the
-* detectors and the kick plates start low, as under a carrier that has run for a while; with
-* park = 0 the storage starts at 0 v, where they are low anyway
+* stage-0 gates at their pumped equilibrium at -10 dbm (park = 1), at rest otherwise, and the
+* start-kick plates low, where a carrier that has run for a while leaves them; with park = 0 the
+* storage starts at 0 v, where they are low anyway
 .ic v(xdut.xrect.g0a)={park*gpumped} v(xdut.xrect.g0b)={park*gpumped}
-.ic v(xdut.xrect.rfon)=0 v(xdut.xrect.kickon)=0 v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0
+.ic v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0
 
 .control
 set wr_singlescale

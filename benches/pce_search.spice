@@ -1,8 +1,9 @@
 * delivered-power and stage-0 bias search shared by the efficiency testbenches
 *
-* the deck supplies the nodes rfp, rfn, vstore, v1 and bias (the mean of the two stage-0 gates),
-* the probes vinp and vinn, the sources stop and tstep, the parameters amp, pin_dbm and rload,
-* and an .ic of vstore, v1 and both gates from vinit, v1init and vgate (benches/pce_start.spice).
+* the deck supplies the nodes rfp, rfn, vstore, v1, bias (the mean of the two stage-0 gates) and
+* kick (the mean of the two start-kick plates), the probes vinp and vinn, the sources stop and
+* tstep, the parameters amp, pin_dbm and rload, and an .ic of vstore, v1, both gates and both
+* plates from vinit, v1init, vgate and vkick (benches/pce_start.spice).
 * each transient takes one step of the emf amplitude towards pin_dbm delivered and one of the
 * gates' start towards the level where their drift changes sign, and restarts vstore and v1
 * where the last one ended. the first run that meets both is the figure, and writes pce.dat.
@@ -123,6 +124,8 @@ while $count lt 14
   meas tran vstore_early avg v(vstore) from=$early_from to=$early_to
   meas tran v1_late avg v(v1) from=$from to=$tstop
   meas tran v1_early avg v(v1) from=$early_from to=$early_to
+  meas tran kick_late avg v(kick) from=$from to=$tstop
+  meas tran kick_early avg v(kick) from=$early_from to=$early_to
   let drift = 1e-3*(bias_late - bias_early)/$span
   set drift = "$&drift"
   set vstore_end = "$&vstore_late"
@@ -308,12 +311,14 @@ if $done eq 1
   let bias_drift = $drift
   let vstore_drift = 1e-3*(vstore_late - vstore_early)/$span
   let v1_drift = 1e-3*(v1_late - v1_early)/$span
+  let kick_drift = 1e-3*(kick_late - kick_early)/$span
   echo "search_steps = $&steps"
   echo "bias_v = $&bias_late"
   echo "bias_start_v = $gate_v"
   echo "bias_drift_mv_per_us = $&bias_drift"
   echo "vstore_drift_mv_per_us = $&vstore_drift"
   echo "v1_drift_mv_per_us = $&v1_drift"
+  echo "kick_drift_mv_per_us = $&kick_drift"
   if $?fixed_amplitude
     meas tran vrect_window avg v(vstore) from=$from to=$tstop
     echo "result pdel $&pin_w"

@@ -1,10 +1,10 @@
 * rising trip on the tester's ramp, then the lowest available power at which the storage held
 * at that trip takes no net current, with the stage-0 bias at its equilibrium at each power
 *
-* the deck supplies the nodes vstore, pg, half (vstore/2), v1 and bias (the mean of the two
-* stage-0 gates), the tester source vforce with the ramp of benches/trip_ramp.spice, the emf
-* amplitude parameter amp (zero for the ramp) and an .ic of v1 and both gates from the parameters
-* v1init and vgate. it prints sens_dbm, trip_v, net_current_ua, bias_v and the drifts, or a line
+* the deck supplies the nodes vstore, pg, half (vstore/2), v1, bias (the mean of the two
+* stage-0 gates) and kick (the mean of the two start-kick plates), the tester source vforce with
+* the ramp of benches/trip_ramp.spice, the emf amplitude parameter amp (zero for the ramp), an .ic
+* of v1 and both gates from the parameters v1init and vgate, and one of both plates at 0 v. it prints sens_dbm, trip_v, net_current_ua, bias_v and the drifts, or a line
 * that says why there is none
 
 * the stage-0 gates settle where a few na of net current balance against about 0.5 ma of coupler
@@ -81,6 +81,8 @@ while $count lt 8
   meas tran bias_early avg v(bias) from=450n to=$early_to
   meas tran v1_late avg v(v1) from=$from to=$tstop
   meas tran v1_early avg v(v1) from=450n to=$early_to
+  meas tran kick_late avg v(kick) from=$from to=$tstop
+  meas tran kick_early avg v(kick) from=450n to=$early_to
   let current = 1e6*net_current
   set current = "$&current"
   let drift = 1e-3*(bias_late - bias_early)/$span
@@ -250,6 +252,7 @@ end
 if $done eq 1
   let steps = $count + 1
   let v1_drift = 1e-3*(v1_late - v1_early)/$span
+  let kick_drift = 1e-3*(kick_late - kick_early)/$span
   echo "sens_dbm = $power"
   echo "trip_v = $trip"
   echo "net_current_ua = $current"
@@ -257,6 +260,7 @@ if $done eq 1
   echo "bias_v = $&bias_late"
   echo "bias_drift_mv_per_us = $drift"
   echo "v1_drift_mv_per_us = $&v1_drift"
+  echo "kick_drift_mv_per_us = $&kick_drift"
 else
   if $bound eq 1
     set higher = $power

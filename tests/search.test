@@ -61,7 +61,7 @@ proc check {result expected {key figures}} {
 # a search that fails prints none of the figures and leaves no pce.dat
 proc refused {result} {
     set problems {}
-    foreach name {bias_v bias_drift_mv_per_us vstore_drift_mv_per_us v1_drift_mv_per_us search_steps} {
+    foreach name {bias_v bias_drift_mv_per_us vstore_drift_mv_per_us v1_drift_mv_per_us kick_drift_mv_per_us search_steps} {
         if {[dict exists [dict get $result figures] $name]} {
             lappend problems "printed $name"
         }
@@ -76,7 +76,7 @@ proc refused {result} {
 }
 
 # the toy's gate relaxes at 0.1 /us, so 0.1 mv/us of drift is 1 mv from its equilibrium;
-# vstore rises at 2 mv/us and v1 falls at 1 mv/us
+# vstore rises at 2 mv/us, v1 falls at 1 mv/us and the kick plates rise at 3 mv/us
 test search-1.1 {equilibrium at -0.5 v, below the first start} -body {
     set result [run_case deep]
     concat [check $result {
@@ -84,6 +84,7 @@ test search-1.1 {equilibrium at -0.5 v, below the first start} -body {
         bias_drift_mv_per_us 0 0.11
         vstore_drift_mv_per_us 2 0.02
         v1_drift_mv_per_us -1 0.02
+        kick_drift_mv_per_us 3 0.02
     }] [expr {[dict get $result pce] ? {} : {no pce.dat}}]
 } -result {}
 
@@ -93,6 +94,7 @@ test search-1.2 {equilibrium at -0.12 v, above the first start} -body {
         bias_drift_mv_per_us 0 0.11
         vstore_drift_mv_per_us 2 0.02
         v1_drift_mv_per_us -1 0.02
+        kick_drift_mv_per_us 3 0.02
     }
 } -result {}
 

@@ -59,6 +59,7 @@ test sens-1.1 {zero net current at -13 dbm, trip at 1.2 v, gates settling at -0.
         trip_v 1.2 0.001
         net_current_ua 0 0.2
         bias_v -0.7 0.005
+        kick_drift_mv_per_us -2 0.02
     }
 } -result {}
 

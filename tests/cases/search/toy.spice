@@ -1,5 +1,6 @@
-* a resistive pin pair and three nodes with set dynamics in place of the rectifier: the gate
-* node g relaxes towards veq at rate, vstore rises at 2 mv/us and v1 falls at 1 mv/us
+* a resistive pin pair and four nodes with set dynamics in place of the rectifier: the gate
+* node g relaxes towards veq at rate, vstore rises at 2 mv/us, v1 falls at 1 mv/us and the
+* kick plates rise at 3 mv/us
 
 vemf emf 0 sin(0 {amp} 900meg)
 rsource emf rfp_ext 50
@@ -15,5 +16,8 @@ istore 0 vstore 20n
 cv1 v1 0 10p
 iv1 v1 0 10n
 
-.ic v(vstore)={vinit} v(v1)={v1init} v(g)={vgate}
+ckick kick 0 10p
+ikick 0 kick 30n
+
+.ic v(vstore)={vinit} v(v1)={v1init} v(g)={vgate} v(kick)={vkick}
 vtstep tstep 0 10p

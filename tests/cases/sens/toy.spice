@@ -1,6 +1,6 @@
 * a comparator in place of the detector and set currents in place of the rectifier: pg follows
-* vstore above 1.2 v, the gate node g relaxes towards veq at 1 /us, and the rf source gives the
-* storage a current set by the deck's bharvest
+* vstore above 1.2 v, the gate node g relaxes towards veq at 1 /us, the kick plates fall at
+* 2 mv/us, and the rf source gives the storage a current set by the deck's bharvest
 .include benches/trip_ramp.spice
 cstore vstore 0 10p
 bpg pg 0 v=v(vstore) > {threshold} ? v(vstore) : 0
@@ -11,4 +11,6 @@ bbias bias 0 v=v(g)
 cv1 v1 0 10p
 rv1 v1 0 1g
 .param v1init=0 vgate=0
-.ic v(v1)={v1init} v(g)={vgate}
+ckick kick 0 10p
+ikick kick 0 20n
+.ic v(v1)={v1init} v(g)={vgate} v(kick)=0
