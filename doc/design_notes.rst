@@ -16,7 +16,7 @@ Open-circuit voltage too close to the trip
    With 0.15 um PMOS the no-load VSTORE at -10 dBm available settled at 1.34 V at tt and 1.14 V at ff_hot, within 90 mV of the planned rising trips, because reverse conduction of the statically biased PMOS grows with VSTORE. A pgtime run would then have depended on the last tens of millivolts of a slow exponential. The PMOS length was raised to 0.2 um, which lifted the open-circuit VSTORE to 1.46 V at tt, 1.60 V at ss_cold and 1.32 V at ff_hot for 2 to 4 points of efficiency.
 
 Stage-0 bias pumps slowly from rest
-   At -10 dBm the stage-0 clamp pair (pfet_01v8, 5/0.35) sees only about 0.7 V between its gate and source at the crests, so it works in weak inversion and pumps the gate nodes g0a and g0b from rest at about 2 mV/us at ss_cold and 7 mV/us at tt. Their equilibrium, with the crests at ground, is a DC level of about -VSTORE/2 (-0.35 V at ss_cold, 0.703 V on VSTORE), which takes hundreds of microseconds to reach. A plain ngspice run of the schematic harvester at ss_cold, fixed at the amplitude found for -10 dBm delivered, read 40.2% after 0.5 us and 40.9% after 8 us from rest. Started at the equilibrium, the same point read 45.1%, with g0a's crest at +3 mV and VSTORE steady within 1 mV after 0.5 us. The efficiency testbenches therefore start VSTORE, V1 and the stage-0 gates at their pumped levels by .ic, so that the figure is the steady state of the definition. That start was later replaced by a search for the gates' equilibrium (next entry). pgtime and harvest start from rest, as a tag does. A faster stage-0 pump (a low-threshold pair or larger stage-0 couplers, with the RF-off leakage rechecked) is left for later work.
+   At -10 dBm the stage-0 clamp pair (pfet_01v8, 5/0.35) sees only about 0.7 V between its gate and source at the crests, so it works in weak inversion and pumps the gate nodes g0a and g0b from rest at about 2 mV/us at ss_cold and 7 mV/us at tt. Their equilibrium, with the crests at ground, is a DC level of about -VSTORE/2 (-0.35 V at ss_cold, 0.703 V on VSTORE), which takes hundreds of microseconds to reach. A plain ngspice run of the schematic harvester at ss_cold, fixed at the amplitude found for -10 dBm delivered, read 40.2% after 0.5 us and 40.9% after 8 us from rest. Started at the equilibrium, the same point read 45.1%, with g0a's crest at +3 mV and VSTORE steady within 1 mV after 0.5 us. The efficiency testbenches therefore start VSTORE, V1 and the stage-0 gates at their pumped levels by .ic, so that the figure is the steady state of the definition. That start was later replaced by a search for the gates' equilibrium (next entry). pgtime and harvest were then thought to start from rest, which they did not (Start of pgtime and harvest, under Testbenches).
 
 Efficiency at the bias's own equilibrium
    The efficiency testbenches started the stage-0 gates at -0.34 V by .ic at -10 dBm, at every corner, and never looked at where they went. They now search the level where the gates' drift changes sign (Testbenches, below). With that search at reltol 1e-5 (next entry) and the park path in place, the gates sit at -0.389 V at tt, -0.548 V at ss_cold and -0.270 V at ff_hot, and the efficiency at -10 dBm delivered into 11 kOhm reads 54.34% (54.46% from the old start), 44.79% (46.37%) and 58.65% (56.77%) on the extracted core. The gates settle deepest at ss_cold, where the loss is largest. The specification's rows hold with margin, and the efficiency goal of 55% at tt is missed by 0.66 points. Run: `signoff sim signoff/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=-10 --at rload=11000`.
@@ -234,6 +234,34 @@ Recorded attempts on the gate stress
 Ringing figures that read drift
    The step figures of the limit testbench were first divided by the settled change of VSTORE, which shrinks as the regulation stiffens, so a few millivolts of reference drift read as 1152% at ff_hot and 99% at ss_cold. Paired scratch runs with and without the step showed a response of 7.6 mV with 7% overshoot in the first case. Both figures are now divided by the step's first excursion (the first rise after an RF step, the first dip after a load step), so a monotonic settling reads near 0% and ringing reads its decay ratio.
 
+PG late when the carrier finds the chip at rest
+   pgtime and harvest used to turn the carrier on 0.2 us after the tester's 1 us ramp to 0.9 V was released, when V1 and the stage-0 gates had not yet risen to their rest level (0.02 and 0.01 V at ss_cold). A chip that waits at 0.9 V, or that the park path has returned to rest after a pause, has both at about VSTORE - 0.3 V: 0.60 V at ss_cold, 0.70 V at ff -40 C, 0.79 V at tt and 0.85 V at ff_hot. From there, within 50 ns of the carrier, stage 2 pulls V1 down to about 0.2 V, while the gates stay near 0.5 V, because the clamp pair moves them by only millivolts a microsecond. Stage 1's PMOS then see their gates above their sources and stay off. RF on to PG read 2.32 us at ss_cold, and at ff -40 C VSTORE levelled off at 1.25 V, under the rising trip, so PG never rose. With 100 pF from 0.9 V at rest, harvest gave no PG cycle at ss_cold in its 6 us. Runs: plain ngspice on signoff's header, the extracted core, the carrier from a 50 Ohm source at -10 dBm available through benches/rf_network.spice with a 2 ns edge, from the operating point with VSTORE held at 0.9 V by the tester and RF off.
+
+   With the gates set at the start (.ic on the same operating point) PG rose 0.46 us after RF on from 0.3 V at ss_cold, 0.29 us from 0 V, and at ff -40 C 0.56 us from 0.15 V but 2.47 us from 0.3 V. The gates must therefore start about 0.5 V below V1's rest level. A rest level below V1 cannot be held statically: V1 - g0 is then stage 1's own VSG, and at 1.45 V and ff_hot any level that helps the start leaks tens of nanoamperes per side, and after a park the level is reached only in logarithmic time, while stage 1 mirrors the current of whatever device sets it (6 uA after 10 us in a hand estimate for a diode-connected pull-up). No pfet can pull the gates from V1 to ground with a gate at or above ground, and an nfet puts an n+ junction on nodes that swing to -0.8 V (0.5 uA at -0.77 V at ss_cold for 1 um of nfet_01v8_lvt drain). The fix is a capacitive kick when the carrier starts (Stage-0 start kick).
+
+Stage-0 start kick
+   Two 20 x 20 um MIM plates on g0a and g0b rest at VSTORE and are pulled to kickon, which their own small detector pair pulls low in the carrier's first cycles, so the gates fall by about 0.6 of VSTORE. A window, kickg (rfoff inverted), keeps the plates' switches on until rfoff has risen. The plates then float under the carrier, and xmrx, off under the carrier, recharges them to VSTORE through xmra and xmrb once the carrier has stopped, which also kicks the gates up as the park pulls them to V1.
+
+   =======  =====================  ==============  ======================================================================================================================
+   device   type                   size            reason
+   =======  =====================  ==============  ======================================================================================================================
+   xcka/b   cap_mim_m3_1           20 x 20 um      about twice the gates' own 0.35 pF, so the gates fall by about 0.6 of VSTORE; bottom plates on the kick nodes
+   xmkda/b  nfet_01v8_lvt, a1-b1   1/0.15          pulls the plates down within 0.1 us at ff -40 C and leaks a few nA at rest
+   xmka/b   nfet_01v8_lvt          0.42/0.5        plate switches on kickg, small gates, so that kickon's fall barely couples onto kickg
+   xmwp/wn  inverter of rfoff      0.42/1, 0.42/4  kickg falls only after rfoff has risen
+   xmrx     pfet_01v8, gate rfoff  0.42/4          recharge, off under the carrier
+   xmra/b   pfet_01v8, gate gnd    0.42/4          stand between the plates, which swing below ground with the gates, and xmrx, whose gate is at VSTORE under the carrier
+   =======  =====================  ==============  ======================================================================================================================
+
+   Attempts, each on a scratch copy of the extracted rectifier with the devices added, in the same runs as the entry above:
+
+   * plates driven by an inverter of rfoff (pfet on VSTORE, 0.42/20 nfet): rfoff rises through a 0.42/1 pfet whose VSG is only VSTORE, under the threshold at ss_cold and sf -40 C with VSTORE at 0.9 V, and the inverter's gates loaded it further. PG rose 0.95 us after RF on at ss_cold and 1.22 us at ff -40 C, but 2.36 us at sf -40 C.
+   * plates tied to rfon through 0.42/20 nfets, gates on VSTORE: fast, 0.45 us at ss_cold, but rfon follows the troughs of a1 and b1 to -0.23 V under the carrier at tt, the plates with it, and the gates settled 0.14 V deeper, 49.3% against 53.7% at a fixed emf at tt.
+   * the same resistors to a node pulled to ground by a pair with its sources on ground: 0.46 us at ss_cold and 0.64 us at ff -40 C, but the resistors' gates at VSTORE against plates that swing to -0.34 V at 0 dBm put 1.99 V across them, and the pair's gate against its drain 2.26 V, over the 1.95 V of the gate stress row.
+   * plates switched to rfon under the window, without a detector of their own: at the carrier's end kickg rose and the plates loaded rfon, which then rose too slowly to kick park, so the gates stayed pumped and the own current 10 us after the carrier read 37.6 uA at ff_hot against 2.73 uA without the kick.
+
+   The final circuit read, in the same runs: PG 0.37 us after RF on at ss_cold, 0.49 us at sf -40 C, 0.83 us at ff -40 C (0.80 us with resistors and capacitors low), 0.36 us at fs 85 C; efficiency at a fixed emf and bias start at tt 53.68% against 53.71%; gate stress at 0 dBm 1.943 V at tt as before; iq at ff_hot 0.184 uA and own current at 1.45 V 2.462 uA as before; own current 10 us after the carrier 2.81 uA at ff_hot and 1.61 uA at tt, against 2.73 and 1.89 uA without the kick. With 100 pF from 0.9 V at rest, harvest gave 2 PG cycles at ss_cold, and 1 at ff -40 C, whose rising trip is the highest.
+
 Testbenches
 -----------
 
@@ -243,6 +271,9 @@ Delivered-power search at high VSTORE
 CPU time of the carrier testbenches
    The first cut's sign-off run took 139 CPU-minutes, most of it in harvest, limit, pce and pgtime, against a budget of 180 for the whole of CI once the layout, crossings and later configurations are added. pgtime and harvest now step at 20 ps instead of 10 ps, because their figures are a time and a count of edges. The delivered-power search stops within 0.05 dB of its target, as the definition of delivered power allows, starts with a slope of 1.4 dB per dB because the input resistance falls as the amplitude grows, and uses false position inside the bracket instead of bisection. The -14 dBm point at 100 kOhm took 5 steps of 1.6 us (12 minutes) and now takes 4 steps of 1.2 us, since the storage has settled by 1.1 us. Storage started at its expected value through an .ic was tried and dropped: with only VSTORE set, the couplers and V1 re-bias after the carrier starts and VSTORE dips, so the first step missed by 0.35 dB instead of 0.035 dB.
    Each change was run once at tt on the schematic, before and after (`signoff sim signoff/harvester.toml BENCH --corner tt`), and moved its figure by less than a tenth of its margin: efficiency at -10 dBm 50.23% to 49.88% (margin 20 points), VRECT 0.744 to 0.738 V (margin 0.18 V), efficiency at -8 dBm 65.31% to 65.53%, VRECT at -14 dBm 1.311 to 1.309 V, pg_rise_time 0.283 to 0.287 us (margin 1.7 us), harvest 4 cycles from empty and 3 from 0.9 V, unchanged.
+
+Start of pgtime and harvest
+   The tester's ramp released 0.2 us before the carrier left V1 and the stage-0 gates near ground, where no chip that has waited at its storage voltage has them (PG late when the carrier finds the chip at rest, above). Both testbenches now start from the operating point with VSTORE held at the start voltage by the tester through its 100 Ohm relay and RF off, open the relay 50 ns before the carrier, and start the carrier with a 2 ns rise of its envelope at 0.2 us. At 0.9 V the storage is below the falling trip at every corner, so the detector has one state there and the operating point holds PG low, which pgtime prints as pg_on_v with the gates' level (bias_on_v) and V1 (v1_on_v) at carrier on. The records are 1.3 us shorter than before. The efficiency, sensitivity, model and iq testbenches start the circuit in the carrier's steady state by .ic, and they start the start-kick plates at 0 V, where a carrier that has run for a while leaves them; the efficiency and sensitivity searches print the plates' drift with the others.
 
 Run time as logged
    ngspice 45 on this machine was built without getrusage, so `rusage totalcputime` prints the run's elapsed time. Every testbench logs it at the end of its control block, and benches/cputime.tcl adds the logs up per testbench. With one thread a run and no more runs than cores, elapsed time equals CPU time.
