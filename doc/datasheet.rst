@@ -81,7 +81,7 @@ The analog subcircuit is ``harvester rfp rfn vstore vout pg pgt vddt gnd``. The 
 Operation
 ---------
 
-The carrier reaches RFP and RFN through an off-chip lattice balun and a shunt inductor, tuned once at the typical corner for −10 dBm delivered into 11 kOhm and kept at every corner. At that point the pins read 3.17 kOhm in parallel with 196 fF. Stage 1 of the rectifier runs from GND to the internal node V1 and stage 2 from V1 to VSTORE. A stage-0 bias network biases stage 1's PMOS gates about half a diode below ground, so both stages gain the same static bias. Efficiency is the power into the load over the power delivered to RFP and RFN, so the loss of the matching network is excluded.
+The carrier reaches RFP and RFN through an off-chip lattice balun and a shunt inductor, tuned once at the typical corner for −10 dBm delivered into 11 kOhm and kept at every corner. At that point the pins read 3.17 kOhm in parallel with 196 fF. Stage 1 of the rectifier runs from GND to the internal node V1 and stage 2 from V1 to VSTORE. A stage-0 bias network biases stage 1's PMOS gates about half a diode below ground, so both stages gain the same static bias. Without a carrier those gates rest at V1, where stage 1 is off and draws nothing from the storage. When a carrier starts, a capacitive kick takes them about 0.6 of VSTORE below V1 within about 0.1 us, and the bias network then holds them at its own level. When the carrier stops, a park path returns them to V1 within about 0.5 us. Efficiency is the power into the load over the power delivered to RFP and RFN, so the loss of the matching network is excluded.
 
 PG rises when VSTORE passes the rising trip and falls when VSTORE drops below the falling trip, one hysteresis lower. The detector holds PG low from VSTORE of about 0.3 V upward, and the switch driver holds the switch's gate at VSTORE from 0 V, so VOUT stays off while the storage charges. While PG is high the load switch connects VSTORE to VOUT. The sensor then runs from the storage until VSTORE falls to the falling trip, and the cycle repeats as long as the carrier lasts.
 

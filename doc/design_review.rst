@@ -157,3 +157,8 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - Trips are read on the 10 V/ms ramp, which widens the hysteresis, so storage sized on them lets PG fall early.
      - Trips labelled 10 V/ms. Storage sized on 80 mV.
      - datasheet, Storage sizing
+   * - R27
+     - high
+     - Carrier on a chip resting at 0.9 V: V1 falls below the stage-0 gates, so stage 1 stays off. PG after 2.32 us at ss_cold, never at ff -40 C.
+     - Benches start at rest. A start kick takes the gates below V1.
+     - pg_rise_time, pg_rise_time_crossing

@@ -103,7 +103,7 @@ From the clean-clone run of `.ci/run` on commit d4df042, on 8 cores with each ng
 
 | block | file | function |
 |---|---|---|
-| rectifier | cells/rectifier.spice, layout/rectifier.tcl | stage-0 bias network with a park path that returns its gates to V1 when the carrier stops, two cross-coupled stages on 2 pF MIM couplers, an RF clamp across stage 1's nodes, decoupling on V1 and VSTORE; drawn |
+| rectifier | cells/rectifier.spice, layout/rectifier.tcl | stage-0 bias network with a start kick that takes its gates below V1 when a carrier starts and a park path that returns them to V1 when it stops, two cross-coupled stages on 2 pF MIM couplers, an RF clamp across stage 1's nodes, decoupling on V1 and VSTORE; drawn |
 | detector | cells/detector.spice, layout/detector.tcl | self-biased Schmitt trigger on VSTORE, its trip set by the current ratio of a pfet_01v8 against a pfet_01v8_lvt chain, outputs PG and PGB; drawn |
 | limiter | cells/limiter.spice | temperature-compensated reference ladder with a start-up current, the CLAMP drive with its own threshold, and a shunt from VSTORE to ground |
 | load_switch | cells/load_switch.spice | 460 um PMOS switch from VSTORE to VOUT and its driver |
