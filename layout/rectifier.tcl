@@ -617,6 +617,115 @@ rect m3 -2.7 [expr {$kick_y + 2.7}] 2.7 [expr {$kick_y - 2.7}]
 vwire m4 $park_x [expr {$kick_y + 1.0}] [expr {[dict get $park y] + [dict get $park gate]}] 0.6
 set bottom [expr {min($bottom, $kick_y - 4.5)}]
 
+# stage-0 start kick: 20 x 20 plates at the sides below the vstore decoupling, the plate recharge
+# pair beside the park kick cap, then down the axis its feed, the window inverter and the plate switches
+set plate_x 26.0
+set plate_y -164.0
+set plate_size 20.0
+set spine_x 15.2
+set recharge_y -169.0
+set feed_y -174.5
+set window_y -179.5
+set switch_y -183.0
+set switch_x 4.6
+set rfon_step_x -3.5
+
+# plates: top plates on the stage-0 buses through m4, bottom plates on m3 spines down the inner edges
+set g0_drop [expr {$plate_y + $plate_size / 2.0 - 2.0}]
+foreach side {-1 1} {
+    set x [expr {$side * $plate_x}]
+    mim $x $plate_y $plate_size $plate_size
+    vwire m3 [expr {$side * $bus(sig0)}] [dict get $p0 y] [expr {$g0_drop - 0.3}] 0.6
+    stack [expr {$side * $bus(sig0)}] $g0_drop 3 4 0.6 0.6
+    hwire m4 $g0_drop [expr {$side * $bus(sig0)}] [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] 1.0
+    rect m3 [expr {$side * ($spine_x - 0.6)}] [expr {$recharge_y + 1.0}] \
+        [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] [expr {$switch_y - 0.5}]
+}
+
+# plate recharge: pfets under the vstore buses, kickx on the inner strips, gates on gnd
+foreach side {-1 1} {
+    set x [expr {$side * $bus(vstore)}]
+    set y $recharge_y
+    set recharge [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 $x $y]
+    set strips [dict get $recharge strips]
+    set outer [lindex $strips [expr {(1 + $side) / 2}]]
+    set inner [lindex $strips [expr {(1 - $side) / 2}]]
+    strip_via $outer $y
+    hwire m2 $y $outer [expr {$side * ($spine_x + 0.4)}] 0.3
+    stack [expr {$side * $spine_x}] $y 2 3 0.5 0.3
+    strip_via $inner $y
+    set yg [expr {$y + [dict get $recharge gate]}]
+    gate_bar $recharge [expr {$x - 0.2}] [expr {$x + 0.2}]
+    stack $x $yg 1 2
+    hwire m2 $yg $x [expr {$side * ($bus(gnd) - 0.4)}] 0.3
+    stack [expr {$side * $bus(gnd)}] $yg 2 3
+    set tap_y [expr {$y - [dict get $recharge ring_top]}]
+    ring_via $x $tap_y
+    stack $x $tap_y 2 3
+}
+set kickx_reach [expr {abs($inner)}]
+hwire m2 $recharge_y [expr {-$kickx_reach}] $kickx_reach 0.3
+
+# recharge feed: vstore on the left strip, kickx up to the pair from the right, gate on rfoff
+set feed [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 0.0 $feed_y]
+set strips [dict get $feed strips]
+strip_via [lindex $strips 0] $feed_y
+hwire m2 $feed_y [expr {-$bus(vstore) - 0.4}] [lindex $strips 0] 0.3
+stack [expr {-$bus(vstore)}] $feed_y 2 3
+ring_via [expr {-[dict get $feed ring]}] $feed_y
+strip_via [lindex $strips 1] $feed_y
+vwire m2 [lindex $strips 1] $feed_y $recharge_y 0.3
+gate_bar $feed -0.2 0.2
+stack 0 [expr {$feed_y + [dict get $feed gate]}] 1 3
+
+# window inverter: pfet on vstore left of the axis, long nfet on gnd right of it, kickg between
+set window_p [single sky130_fd_pr__pfet_01v8 0.42 1.0 1 -2.6 $window_y]
+set window_n [single sky130_fd_pr__nfet_01v8_lvt 0.42 4.0 1 4.1 $window_y]
+set y $window_y
+set left [lindex [dict get $window_p strips] 0]
+set right [lindex [dict get $window_n strips] 1]
+strip_via $left $y
+hwire m2 $y [expr {-$bus(vstore) - 0.4}] $left 0.3
+stack [expr {-$bus(vstore)}] $y 2 3
+ring_via [expr {-2.6 - [dict get $window_p ring]}] $y
+strip_via $right $y
+hwire m2 $y [expr {$bus(gnd) - 0.4}] $right 0.3
+stack $bus(gnd) $y 2 3
+strip_via [lindex [dict get $window_p strips] 1] $y
+strip_via [lindex [dict get $window_n strips] 0] $y
+hwire m2 $y [lindex [dict get $window_p strips] 1] [lindex [dict get $window_n strips] 0] 0.3
+gate_bar $window_p -2.8 4.3
+gate_bar $window_n -2.8 4.3
+stack 0 [expr {$y + [dict get $window_p gate]}] 1 3
+vwire m3 0 [expr {$kick_y - 2.0}] [expr {$y + [dict get $window_p gate]}] 0.5
+
+# plate switches: rfon on the inner strips, kicka and kickb out to the spines, gates on kickg
+foreach side {-1 1} {
+    set x [expr {$side * $switch_x}]
+    set y $switch_y
+    set switch [single sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 $x $y]
+    set strips [dict get $switch strips]
+    set outer [lindex $strips [expr {(1 + $side) / 2}]]
+    set inner [lindex $strips [expr {(1 - $side) / 2}]]
+    strip_via $outer $y
+    hwire m2 $y $outer [expr {$side * ($spine_x + 0.4)}] 0.3
+    stack [expr {$side * $spine_x}] $y 2 3 0.5 0.3
+    strip_via $inner $y
+    gate_bar $switch [expr {-$switch_x - 0.2}] [expr {$switch_x + 0.2}]
+}
+set kickg_y [expr {$switch_y + [dict get $switch gate]}]
+hwire m2 $switch_y [expr {-abs($inner)}] [expr {abs($inner)}] 0.3
+stack 0 $kickg_y 1 2
+vwire m2 0 $window_y $kickg_y 0.3
+
+# rfon steps left at the pull-up and goes down to the switches on m4: on m3 it would have to
+# keep 1.34 um from the kick cap, which the gnd bus beside it does not leave
+hwire m2 $lift_y [expr {$rfon_step_x - 0.25}] $rfon_x 0.3
+stack $rfon_step_x $lift_y 2 4 0 0.7
+vwire m4 $rfon_step_x $lift_y $switch_y 0.6
+stack $rfon_step_x $switch_y 2 4 0 0.7
+set bottom [expr {min($bottom, $switch_y - 2.5)}]
+
 # vertical buses
 set b1_end $b1_cross
 set a1_end $a1_cross
