@@ -635,7 +635,7 @@ set g0_drop [expr {$plate_y + $plate_size / 2.0 - 2.0}]
 foreach side {-1 1} {
     set x [expr {$side * $plate_x}]
     mim $x $plate_y $plate_size $plate_size
-    vwire m3 [expr {$side * $bus(sig0)}] [dict get $p0 y] [expr {$g0_drop - 0.3}] 0.6
+    vwire m3 [expr {$side * $bus(sig0)}] [expr {$c0_y + 0.3}] [expr {$g0_drop - 0.3}] 0.6
     stack [expr {$side * $bus(sig0)}] $g0_drop 3 4 0.6 0.6
     hwire m4 $g0_drop [expr {$side * $bus(sig0)}] [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] 1.0
     rect m3 [expr {$side * ($spine_x - 0.6)}] [expr {$recharge_y + 1.0}] \
