@@ -618,7 +618,8 @@ vwire m4 $park_x [expr {$kick_y + 1.0}] [expr {[dict get $park y] + [dict get $p
 set bottom [expr {min($bottom, $kick_y - 4.5)}]
 
 # stage-0 start kick: 20 x 20 plates at the sides below the vstore decoupling, the plate recharge
-# pair beside the park kick cap, then down the axis its feed, the window inverter and the plate switches
+# pair beside the park kick cap, then down the axis its feed, the window inverter, the plate
+# switches and their detector
 set plate_x 26.0
 set plate_y -164.0
 set plate_size 20.0
@@ -628,7 +629,7 @@ set feed_y -174.5
 set window_y -179.5
 set switch_y -183.0
 set switch_x 4.6
-set rfon_step_x -3.5
+set detector_y -186.4
 
 # plates: top plates on the stage-0 buses through m4, bottom plates on m3 spines down the inner edges
 set g0_drop [expr {$plate_y + $plate_size / 2.0 - 2.0}]
@@ -697,9 +698,10 @@ hwire m2 $y [lindex [dict get $window_p strips] 1] [lindex [dict get $window_n s
 gate_bar $window_p -2.8 4.3
 gate_bar $window_n -2.8 4.3
 stack 0 [expr {$y + [dict get $window_p gate]}] 1 3
-vwire m3 0 [expr {$kick_y - 2.0}] [expr {$y + [dict get $window_p gate]}] 0.5
+# rfoff from where the inverter's wire ends, so that it does not rely on the kick cap's plate
+vwire m3 0 [expr {$kick_y + 2.0}] [expr {$y + [dict get $window_p gate]}] 0.5
 
-# plate switches: rfon on the inner strips, kicka and kickb out to the spines, gates on kickg
+# plate switches: kickon on the inner strips, kicka and kickb out to the spines, gates on kickg
 foreach side {-1 1} {
     set x [expr {$side * $switch_x}]
     set y $switch_y
@@ -718,13 +720,30 @@ hwire m2 $switch_y [expr {-abs($inner)}] [expr {abs($inner)}] 0.3
 stack 0 $kickg_y 1 2
 vwire m2 0 $window_y $kickg_y 0.3
 
-# rfon steps left at the pull-up and goes down to the switches on m4: on m3 it would have to
-# keep 1.34 um from the kick cap, which the gnd bus beside it does not leave
-hwire m2 $lift_y [expr {$rfon_step_x - 0.25}] $rfon_x 0.3
-stack $rfon_step_x $lift_y 2 4 0 0.7
-vwire m4 $rfon_step_x $lift_y $switch_y 0.6
-stack $rfon_step_x $switch_y 2 4 0 0.7
-set bottom [expr {min($bottom, $switch_y - 2.5)}]
+# kick detector: one two-finger device, a1 on the left strip, kickon in the middle, b1 on the
+# right. below l = 0.26 the generator puts the left gate contact below and the right one above,
+# so each gate is strapped on m1 to the far strip and leaves for that side's stage-1 bus, which
+# comes down from the park detector
+set detector [single sky130_fd_pr__nfet_01v8_lvt 1.0 0.15 2 0.0 $detector_y]
+set y $detector_y
+set strips [dict get $detector strips]
+set reach [expr {[dict get $detector ring] + 0.6}]
+foreach side {-1 1} {
+    set xg [expr {$side * [dict get $detector pitch] / 2.0}]
+    set far [lindex $strips [expr {1 - $side}]]
+    set yb [expr {$y + $side * [dict get $detector gate]}]
+    set x [expr {-$side * $bus(sig1)}]
+    rect m1 [expr {$xg - 0.13}] [expr {$y + $side * [dict get $detector pad]}] [expr {$xg + 0.13}] $yb
+    rect m1 [expr {$far - 0.115}] [expr {$y + $side * 0.3}] [expr {$far + 0.115}] $yb
+    hwire m1 $yb [expr {$xg + $side * 0.13}] [expr {-$side * $reach}] 0.3
+    stack [expr {-$side * $reach}] $yb 1 2
+    hwire m2 $yb [expr {-$side * $reach}] [expr {$x - $side * 0.4}] 0.3
+    stack $x $yb 2 3
+    vwire m3 $x [expr {[dict get $det y] + $side * [dict get $det lane]}] [expr {$yb - 0.3}] 0.5
+}
+strip_via [lindex $strips 1] $y
+vwire m2 0 $y $switch_y 0.3
+set bottom [expr {min($bottom, $y - 2.3)}]
 
 # vertical buses
 set b1_end $b1_cross
