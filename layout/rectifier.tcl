@@ -643,18 +643,26 @@ foreach side {-1 1} {
         [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] [expr {$switch_y - 0.5}]
 }
 
-# plate recharge: pfets under the vstore buses, kickx on the inner strips, gates on gnd
-foreach side {-1 1} {
-    set x [expr {$side * $bus(vstore)}]
-    set y $recharge_y
-    set recharge [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 $x $y]
-    set strips [dict get $recharge strips]
+# device of a mirrored plate pair at (x, y): outer strip out to its side's spine on m2, a via
+# on the inner strip; returns the device and the inner strip's position
+proc plate_device {device l x y side} {
+    global spine_x
+    set info [single $device 0.42 $l 1 $x $y]
+    set strips [dict get $info strips]
     set outer [lindex $strips [expr {(1 + $side) / 2}]]
     set inner [lindex $strips [expr {(1 - $side) / 2}]]
     strip_via $outer $y
     hwire m2 $y $outer [expr {$side * ($spine_x + 0.4)}] 0.3
     stack [expr {$side * $spine_x}] $y 2 3 0.5 0.3
     strip_via $inner $y
+    return [list $info $inner]
+}
+
+# plate recharge: pfets under the vstore buses, kickx on the inner strips, gates on gnd
+foreach side {-1 1} {
+    set x [expr {$side * $bus(vstore)}]
+    set y $recharge_y
+    lassign [plate_device sky130_fd_pr__pfet_01v8 4.0 $x $y $side] recharge inner
     set yg [expr {$y + [dict get $recharge gate]}]
     gate_bar $recharge [expr {$x - 0.2}] [expr {$x + 0.2}]
     stack $x $yg 1 2
@@ -705,14 +713,7 @@ vwire m3 0 [expr {$kick_y + 2.0}] [expr {$y + [dict get $window_p gate]}] 0.5
 foreach side {-1 1} {
     set x [expr {$side * $switch_x}]
     set y $switch_y
-    set switch [single sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 $x $y]
-    set strips [dict get $switch strips]
-    set outer [lindex $strips [expr {(1 + $side) / 2}]]
-    set inner [lindex $strips [expr {(1 - $side) / 2}]]
-    strip_via $outer $y
-    hwire m2 $y $outer [expr {$side * ($spine_x + 0.4)}] 0.3
-    stack [expr {$side * $spine_x}] $y 2 3 0.5 0.3
-    strip_via $inner $y
+    lassign [plate_device sky130_fd_pr__nfet_01v8_lvt 0.5 $x $y $side] switch inner
     gate_bar $switch [expr {-$switch_x - 0.2}] [expr {$switch_x + 0.2}]
 }
 set kickg_y [expr {$switch_y + [dict get $switch gate]}]
