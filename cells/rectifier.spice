@@ -31,27 +31,30 @@ xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps
 
 * stage-0 start kick
 * at rest the gates sit at v1, and within 50 ns of a carrier stage 2 pulls v1 below them, while the
-* clamp pair takes hundreds of microseconds to pump them down, so stage 1 would stay off. the kick
-* plates are pulled from vstore to kickon as the carrier starts and couple the gates about 0.6 of
-* vstore down. kickg closes the window once rfoff is high, so the plates float under the carrier
-* and neither load the gates' swing nor follow kickon below ground. kickon has a detector of its
-* own, so that the plates never load rfon when the carrier ends
-xcka g0a kicka sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xckb g0b kickb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* 1/0.15: pulls the plates down within 0.1 us and leaks a few na at rest
-xmkda kickon b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
-xmkdb kickon a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
-* small gates, so that kickon's fall barely couples onto kickg
+* clamp pair takes hundreds of microseconds to pump them down, so stage 1 would stay off. as the
+* carrier starts, the kick plates are pulled from vstore to kickon and couple the gates about 0.6
+* of vstore down. kickg closes the window after about 0.2 us and then follows the troughs of a1 and
+* b1, so the plate switches stay off while the floating plates swing with the gates
+* 25 x 25 um: about 3.5 times the gates' own 0.35 pf
+xcka g0a kicka sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xckb g0b kickb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* sources on gnd, so that kickon never follows a1 and b1 below ground
+xmkda kickon a1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
+xmkdb kickon b1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
 xmka kicka kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmkb kickb kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
-* window: rfoff inverted
-xmwp kickg rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-xmwn kickg rfoff gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
-* plate recharge without a carrier. the plates swing below ground with the gates, so xmra and
-* xmrb, gates on gnd, stand between them and xmrx, whose gate is at vstore under the carrier
-xmrx kickx rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* window: 14 x 14 um against 0.42/2 sets it; short gates, because every femtofarad on a1 and b1
+* costs efficiency
+xcwin kickg gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmwa kickg b1 a1 gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmwb kickg a1 b1 gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* recharge of plates and window without a carrier, 0.42/20 so that it cannot hold the plates up
+* while the window is open. the plates and kickg swing below ground, so xmra, xmrb and xmrg, gates
+* on gnd, stand between them and xmrx, whose gate is at vstore under the carrier
+xmrx kickx rfoff vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmra kicka gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 xmrb kickb gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmrg kickg gnd kickx vstore sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.0 ps=1.0
 
 * stage 1, gnd to v1
 * 2 pf couplers: 58 fc a cycle at 52 ua gives 30 mv droop; four 16 um units, as the kit's mim is 30 um at most
