@@ -14,7 +14,7 @@ xdut rfp rfn vstore v1 0 0 rectifier
 rload vstore 0 {rload}
 
 .ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
-.ic v(xdut.kicka)={vkick} v(xdut.kickb)={vkick}
+.ic v(xdut.kicka)={vkick} v(xdut.kickb)={vkick} v(xdut.kickg)={vkick}
 bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 bkick kick 0 v=(v(xdut.kicka) + v(xdut.kickb))/2
 

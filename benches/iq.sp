@@ -24,10 +24,10 @@ rsensor sensor 0 10k
 vhold vstore 0 pwl(0 {park*1.45} 10u {vfirst} 100u {vfirst} 110u 1.45 160u 1.45 170u 1.8 220u 1.8)
 
 * stage-0 gates at their pumped equilibrium at -10 dbm (park = 1), at rest otherwise, and the
-* start-kick plates low, where a carrier that has run for a while leaves them; with park = 0 the
+* start-kick plates and window low, where a carrier that has run for a while leaves them; with park = 0 the
 * storage starts at 0 v, where they are low anyway
 .ic v(xdut.xrect.g0a)={park*gpumped} v(xdut.xrect.g0b)={park*gpumped}
-.ic v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0
+.ic v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0 v(xdut.xrect.kickg)=0
 
 .control
 set wr_singlescale

@@ -49,7 +49,7 @@ let kicka = v(xdut.xrect.kicka)
 let kickb = v(xdut.xrect.kickb)
 let kickx = v(xdut.xrect.kickx)
 let vgate_max = 0
-foreach stress b1 b1-a1 a1 g0b-v1 g0b-a1 g0a-v1 g0a-b1 b2-v1 b2-a2 a2-v1 b1-top b1-a2 a1-top a1-b2 g0b g0b-g0a g0a v1 clamp-a1 clamp-b1 b1-rfon a1-rfon rfon top rfon-top rfon-rfoff park park-v1 park-g0a park-g0b b1-kickon a1-kickon kickg-kicka kickg-kickb kickg-kickon rfoff-kickg rfoff-top rfoff rfoff-kickx kicka kickb kickx
+foreach stress b1 b1-a1 a1 g0b-v1 g0b-a1 g0a-v1 g0a-b1 b2-v1 b2-a2 a2-v1 b1-top b1-a2 a1-top a1-b2 g0b g0b-g0a g0a v1 clamp-a1 clamp-b1 b1-rfon a1-rfon rfon top rfon-top rfon-rfoff park park-v1 park-g0a park-g0b a1-kickon b1-kickon kickg-kicka kickg-kickb kickg-kickon b1-kickg a1-kickg rfoff-kickx rfoff-top kicka kickb kickg kickx
   let peak = vecmax(abs($stress))
   if peak gt vgate_max
     let vgate_max = peak

@@ -5,5 +5,5 @@
 .param vinit={sqrt(0.5e-3*pwr(10, pin_dbm/10)*rload)}
 .param v1init={vinit/2}
 .param vgate={-0.85*sqrt(2e-3*pwr(10, pin_dbm/10)*3200)/2}
-* the start-kick plates at 0 v, where a carrier that has run for a while leaves them
+* the start-kick plates and window at 0 v, where a carrier that has run for a while leaves them
 .param vkick=0

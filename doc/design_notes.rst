@@ -240,27 +240,30 @@ PG late when the carrier finds the chip at rest
    With the gates set at the start (.ic on the same operating point) PG rose 0.46 us after RF on from 0.3 V at ss_cold, 0.29 us from 0 V, and at ff -40 C 0.56 us from 0.15 V but 2.47 us from 0.3 V. The gates must therefore start about 0.5 V below V1's rest level. A rest level below V1 cannot be held statically: V1 - g0 is then stage 1's own VSG, and at 1.45 V and ff_hot any level that helps the start leaks tens of nanoamperes per side, and after a park the level is reached only in logarithmic time, while stage 1 mirrors the current of whatever device sets it (6 uA after 10 us in a hand estimate for a diode-connected pull-up). No pfet can pull the gates from V1 to ground with a gate at or above ground, and an nfet puts an n+ junction on nodes that swing to -0.8 V (0.5 uA at -0.77 V at ss_cold for 1 um of nfet_01v8_lvt drain). The fix is a capacitive kick when the carrier starts (Stage-0 start kick).
 
 Stage-0 start kick
-   Two 20 x 20 um MIM plates on g0a and g0b rest at VSTORE and are pulled to kickon, which their own small detector pair pulls low in the carrier's first cycles, so the gates fall by about 0.6 of VSTORE. A window, kickg (rfoff inverted), keeps the plates' switches on until rfoff has risen. The plates then float under the carrier, and xmrx, off under the carrier, recharges them to VSTORE through xmra and xmrb once the carrier has stopped, which also kicks the gates up as the park pulls them to V1.
+   Two 25 x 25 um MIM plates on g0a and g0b rest at VSTORE. In the carrier's first cycles a detector with its sources on ground pulls kickon low, the plate switches xmka and xmkb pull the plates after it, and the gates fall by about 0.6 of VSTORE. The switches' gate kickg is a window: a 14 x 14 um cap that a small detector pair across a1 and b1 discharges in about 0.2 us, and then holds at the troughs of a1 and b1, below the troughs of the floating plates, so the switches stay off under the carrier. Without a carrier, xmrx recharges the plates and kickg to VSTORE through xmra, xmrb and xmrg, which also kicks the gates up as the park pulls them to V1.
 
-   =======  =====================  ==============  ======================================================================================================================
-   device   type                   size            reason
-   =======  =====================  ==============  ======================================================================================================================
-   xcka/b   cap_mim_m3_1           20 x 20 um      about twice the gates' own 0.35 pF, so the gates fall by about 0.6 of VSTORE; bottom plates on the kick nodes
-   xmkda/b  nfet_01v8_lvt, a1-b1   1/0.15          pulls the plates down within 0.1 us at ff -40 C and leaks a few nA at rest
-   xmka/b   nfet_01v8_lvt          0.42/0.5        plate switches on kickg, small gates, so that kickon's fall barely couples onto kickg
-   xmwp/wn  inverter of rfoff      0.42/1, 0.42/4  kickg falls only after rfoff has risen
-   xmrx     pfet_01v8, gate rfoff  0.42/4          recharge, off under the carrier
-   xmra/b   pfet_01v8, gate gnd    0.42/4          stand between the plates, which swing below ground with the gates, and xmrx, whose gate is at VSTORE under the carrier
-   =======  =====================  ==============  ======================================================================================================================
+   ============  ===========================  ==========  ======================================================================================================================================
+   device        type                         size        reason
+   ============  ===========================  ==========  ======================================================================================================================================
+   xcka/b        cap_mim_m3_1                 25 x 25 um  about 3.5 times the gates' own 0.35 pF, so the gates fall by about 0.6 of VSTORE; bottom plates on the kick nodes
+   xmkda/b       nfet_01v8_lvt, gates a1, b1  1/0.15      sources on ground, so kickon never follows a1 and b1 below ground; pulls the plates down within 0.1 us
+   xmka/b        nfet_01v8_lvt, gate kickg    0.42/0.5    plate switches
+   xcwin         cap_mim_m3_1                 14 x 14 um  window, about 0.2 us with xmwa/b
+   xmwa/b        nfet_01v8_lvt, a1-b1         0.42/2      pull kickg to the troughs of a1 and b1, below the plates' troughs, so that xmka/b stay off under the carrier; short gates on a1 and b1
+   xmrx          pfet_01v8, gate rfoff        0.42/20     recharge without a carrier, too weak to hold the plates up while the window is open
+   xmra/b, xmrg  pfet_01v8, gate gnd          0.42/4      stand between xmrx, whose gate is at VSTORE under the carrier, and the plates and kickg, which swing below ground
+   ============  ===========================  ==========  ======================================================================================================================================
 
-   Attempts, each on a scratch copy of the extracted rectifier with the devices added, in the same runs as the entry above:
+   Attempts, each on a scratch copy of the extracted rectifier with the devices added, in the same runs as the entry above unless named:
 
    * plates driven by an inverter of rfoff (pfet on VSTORE, 0.42/20 nfet): rfoff rises through a 0.42/1 pfet whose VSG is only VSTORE, under the threshold at ss_cold and sf -40 C with VSTORE at 0.9 V, and the inverter's gates loaded it further. PG rose 0.95 us after RF on at ss_cold and 1.22 us at ff -40 C, but 2.36 us at sf -40 C.
-   * plates tied to rfon through 0.42/20 nfets, gates on VSTORE: fast, 0.45 us at ss_cold, but rfon follows the troughs of a1 and b1 to -0.23 V under the carrier at tt, the plates with it, and the gates settled 0.14 V deeper, 49.3% against 53.7% at a fixed emf at tt.
-   * the same resistors to a node pulled to ground by a pair with its sources on ground: 0.46 us at ss_cold and 0.64 us at ff -40 C, but the resistors' gates at VSTORE against plates that swing to -0.34 V at 0 dBm put 1.99 V across them, and the pair's gate against its drain 2.26 V, over the 1.95 V of the gate stress row.
-   * plates switched to rfon under the window, without a detector of their own: at the carrier's end kickg rose and the plates loaded rfon, which then rose too slowly to kick park, so the gates stayed pumped and the own current 10 us after the carrier read 37.6 uA at ff_hot against 2.73 uA without the kick.
+   * plates tied to rfon through 0.42/20 nfets, gates on VSTORE: 0.45 us at ss_cold, but rfon follows the troughs of a1 and b1 to -0.23 V under the carrier at tt, the plates with it, and the gates settled 0.14 V deeper, 49.3% against 53.7% at a fixed emf at tt.
+   * the same resistors to a node pulled to ground by a pair with its sources on ground: 0.46 us at ss_cold and 0.64 us at ff -40 C, but the resistors' gates at VSTORE against plates that swing to -0.34 V at 0 dBm put 1.99 V across them, over the 1.95 V of the gate stress row.
+   * plates switched to rfon while kickg, rfoff inverted, was high: at the carrier's end kickg rose and the plates loaded rfon, which then rose too slowly to kick park, so the gates stayed pumped and the own current 10 us after the carrier read 37.6 uA at ff_hot against 2.73 uA without the kick.
+   * the same with a detector of its own, sources on a1 and b1: it passed pgtime at every corner on the drawn cell (0.36 to 0.88 us with the crossings, clean-clone CI run on 1339b66), but rfoff never rises at ss_cold with VSTORE at 0.64 V, the efficiency point, so the window stayed open and the plates followed kickon below ground. The efficiency search ended at 37.6% at ss_cold (bias -0.714 V) and 52.6% at tt, the sensitivity searches ran out of runs and the model testbench passed its time-out. A window that closes on rfoff cannot serve, because at the slow corners no pfet switches at that VSTORE.
+   * a window closed by a pair of 0.42/20 devices on a1 and b1: 0.43 us at ss_cold, but their gates cost 0.28 points at tt (53.33% against 53.61% with 0.42/4). With 0.42/1 or 0.42/2 and a 7 x 7 um window cap the window closed before the plates had followed, and PG did not rise within 1.2 us at ff -40 C; 20 x 20 um plates with 1 um switches missed the same way.
 
-   The final circuit read, in the same runs: PG 0.37 us after RF on at ss_cold, 0.49 us at sf -40 C, 0.83 us at ff -40 C (0.80 us with resistors and capacitors low), 0.36 us at fs 85 C; efficiency at a fixed emf and bias start at tt 53.68% against 53.71%; gate stress at 0 dBm 1.943 V at tt as before; iq at ff_hot 0.184 uA and own current at 1.45 V 2.462 uA as before; own current 10 us after the carrier 2.81 uA at ff_hot and 1.61 uA at tt, against 2.73 and 1.89 uA without the kick. With 100 pF from 0.9 V at rest, harvest gave 2 PG cycles at ss_cold, and 1 at ff -40 C, whose rising trip is the highest.
+   The final circuit read, in the same runs: PG 0.35 us after RF on at tt, 0.42 us at ss_cold, 0.30 us at ff_hot, 0.28 us at ss 85 C, 0.49 us at sf -40 C, 0.79 us at ff -40 C (0.93 us with resistors and capacitors low); efficiency at a fixed emf and bias start 53.70, 45.07 and 55.15% at tt, ss_cold and ff_hot against 53.71, 45.04 and 55.12% without the kick, with the gates within 3 mV of where they settle without it; gate stress at 0 dBm 1.943 V at tt as before, still set by stage 2's devices; iq at ff_hot 0.186 uA and own current at 1.45 V 2.466 uA, against 0.184 and 2.462 uA; own current 10 us after the carrier 2.76, 1.85 and 1.24 uA at ff_hot, tt and ss_cold with the kick's nodes started low, against 2.72, 1.89 and 1.06 uA without the kick.
 
 Testbenches
 -----------
