@@ -617,30 +617,37 @@ rect m3 -2.7 [expr {$kick_y + 2.7}] 2.7 [expr {$kick_y - 2.7}]
 vwire m4 $park_x [expr {$kick_y + 1.0}] [expr {[dict get $park y] + [dict get $park gate]}] 0.6
 set bottom [expr {min($bottom, $kick_y - 4.5)}]
 
-# stage-0 start kick: 20 x 20 plates at the sides below the vstore decoupling, the plate recharge
-# pair beside the park kick cap, then down the axis its feed, the window inverter, the plate
-# switches and their detector
-set plate_x 26.0
-set plate_y -164.0
-set plate_size 20.0
-set spine_x 15.2
+# stage-0 start kick: 25 x 25 plates at the sides below the vstore decoupling and the plate
+# recharge pair beside the park kick cap, then down the axis the recharge feed, the window's
+# recharge, the window pair, the kick detector, the plate switches and the window cap
+set plate_x 25.2
+set plate_size 25.0
+set plate_top -154.0
+set plate_y [expr {$plate_top - $plate_size / 2.0}]
+set spine_x 12.0
 set recharge_y -169.0
-set feed_y -174.5
+set feed_y -174.0
+set window_recharge_y -176.7
 set window_y -179.5
-set switch_y -183.0
+set detector_y -182.5
+set switch_y -185.5
 set switch_x 4.6
-set detector_y -186.4
+set window_size 14.0
+set kickg_x 1.2
 
-# plates: top plates on the stage-0 buses through m4, bottom plates on m3 spines down the inner edges
-set g0_drop [expr {$plate_y + $plate_size / 2.0 - 2.0}]
+# plates: top plates on the stage-0 buses through m4 from above, bottom plates on m3 spines
+# down the inner edges
+set g0_drop [expr {$plate_top + 2.0}]
 foreach side {-1 1} {
     set x [expr {$side * $plate_x}]
+    set edge [expr {$x - $side * $plate_size / 2.0}]
     mim $x $plate_y $plate_size $plate_size
     vwire m3 [expr {$side * $bus(sig0)}] [expr {$c0_y + 0.3}] [expr {$g0_drop - 0.3}] 0.6
     stack [expr {$side * $bus(sig0)}] $g0_drop 3 4 0.6 0.6
-    hwire m4 $g0_drop [expr {$side * $bus(sig0)}] [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] 1.0
+    hwire m4 $g0_drop [expr {$side * $bus(sig0)}] [expr {$edge + $side * 1.5}] 1.0
+    vwire m4 [expr {$edge + $side * 1.0}] $g0_drop [expr {$plate_top - 1.0}] 1.0
     rect m3 [expr {$side * ($spine_x - 0.6)}] [expr {$recharge_y + 1.0}] \
-        [expr {$x - $side * ($plate_size / 2.0 - 1.0)}] [expr {$switch_y - 0.5}]
+        [expr {$edge + $side * 1.0}] [expr {$switch_y - 0.5}]
 }
 
 # device of a mirrored plate pair at (x, y): outer strip out to its side's spine on m2, a via
@@ -656,6 +663,32 @@ proc plate_device {device l x y side} {
     stack [expr {$side * $spine_x}] $y 2 3 0.5 0.3
     strip_via $inner $y
     return [list $info $inner]
+}
+
+# gates of a two-finger device on the axis out to the stage-1 buses, the left one strapped
+# below and the right one above. crossed, each gate leaves on the far side and takes the far
+# strip with it on m2, which makes the two fingers a cross-coupled pair
+proc stage1_gates {info crossed} {
+    global bus
+    set y [dict get $info y]
+    set strips [dict get $info strips]
+    set reach [expr {[dict get $info ring] + 0.6}]
+    foreach side {-1 1} {
+        set xg [expr {$side * [dict get $info pitch] / 2.0}]
+        set yb [expr {$y + $side * [dict get $info gate]}]
+        set out [expr {$crossed ? -$side : $side}]
+        set turn [expr {$out * $reach}]
+        if {$crossed} {
+            set turn [lindex $strips [expr {1 - $side}]]
+            strip_via $turn $y
+            vwire m2 $turn $y $yb 0.3
+        }
+        rect m1 [expr {$xg - 0.13}] [expr {$y + $side * [dict get $info pad]}] [expr {$xg + 0.13}] $yb
+        hwire m1 $yb [expr {$xg - $out * 0.13}] $turn 0.3
+        stack $turn $yb 1 2
+        hwire m2 $yb $turn [expr {$out * ($bus(sig1) + 0.4)}] 0.3
+        stack [expr {$out * $bus(sig1)}] $yb 2 3
+    }
 }
 
 # plate recharge: pfets under the vstore buses, kickx on the inner strips, gates on gnd
@@ -675,39 +708,73 @@ foreach side {-1 1} {
 set kickx_reach [expr {abs($inner)}]
 hwire m2 $recharge_y [expr {-$kickx_reach}] $kickx_reach 0.3
 
-# recharge feed: vstore on the left strip, kickx up to the pair from the right, gate on rfoff
-set feed [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 0.0 $feed_y]
+# recharge feed: long pfet, vstore on the left strip, kickx on the right, gate on rfoff
+set feed [single sky130_fd_pr__pfet_01v8 0.42 20.0 1 0.0 $feed_y]
 set strips [dict get $feed strips]
 strip_via [lindex $strips 0] $feed_y
-hwire m2 $feed_y [expr {-$bus(vstore) - 0.4}] [lindex $strips 0] 0.3
+hwire m2 $feed_y [expr {[lindex $strips 0] - 1.3}] [expr {-$bus(vstore) + 0.4}] 0.3
 stack [expr {-$bus(vstore)}] $feed_y 2 3
 ring_via [expr {-[dict get $feed ring]}] $feed_y
 strip_via [lindex $strips 1] $feed_y
-vwire m2 [lindex $strips 1] $feed_y $recharge_y 0.3
+set feed_kickx [lindex $strips 1]
 gate_bar $feed -0.2 0.2
 stack 0 [expr {$feed_y + [dict get $feed gate]}] 1 3
-
-# window inverter: pfet on vstore left of the axis, long nfet on gnd right of it, kickg between
-set window_p [single sky130_fd_pr__pfet_01v8 0.42 1.0 1 -2.6 $window_y]
-set window_n [single sky130_fd_pr__nfet_01v8_lvt 0.42 4.0 1 4.1 $window_y]
-set y $window_y
-set left [lindex [dict get $window_p strips] 0]
-set right [lindex [dict get $window_n strips] 1]
-strip_via $left $y
-hwire m2 $y [expr {-$bus(vstore) - 0.4}] $left 0.3
-stack [expr {-$bus(vstore)}] $y 2 3
-ring_via [expr {-2.6 - [dict get $window_p ring]}] $y
-strip_via $right $y
-hwire m2 $y [expr {$bus(gnd) - 0.4}] $right 0.3
-stack $bus(gnd) $y 2 3
-strip_via [lindex [dict get $window_p strips] 1] $y
-strip_via [lindex [dict get $window_n strips] 0] $y
-hwire m2 $y [lindex [dict get $window_p strips] 1] [lindex [dict get $window_n strips] 0] 0.3
-gate_bar $window_p -2.8 4.3
-gate_bar $window_n -2.8 4.3
-stack 0 [expr {$y + [dict get $window_p gate]}] 1 3
 # rfoff from where the inverter's wire ends, so that it does not rely on the kick cap's plate
-vwire m3 0 [expr {$kick_y + 2.0}] [expr {$y + [dict get $window_p gate]}] 0.5
+vwire m3 0 [expr {$kick_y + 2.0}] [expr {$feed_y + [dict get $feed gate]}] 0.5
+
+# window recharge: kickg on the left strip, gate on gnd, kickx on the right up to the recharge
+# pair, taking the feed's on the way
+set window_recharge [single sky130_fd_pr__pfet_01v8 0.42 4.0 1 0.0 $window_recharge_y]
+set y $window_recharge_y
+set strips [dict get $window_recharge strips]
+set kickx_x [lindex $strips 1]
+strip_via $kickx_x $y
+vwire m2 $kickx_x $y $recharge_y 0.3
+hwire m2 $feed_y $kickx_x $feed_kickx 0.3
+strip_via [lindex $strips 0] $y
+hwire m2 $y [lindex $strips 0] 0.0 0.3
+vwire m2 0 $y $window_y 0.3
+ring_via [expr {-[dict get $window_recharge ring]}] $y
+hwire m2 $y [expr {-[dict get $window_recharge ring]}] [expr {-$bus(vstore) - 0.4}] 0.3
+stack [expr {-$bus(vstore)}] $y 2 3
+gate_bar $window_recharge -0.2 0.2
+stack 0 [expr {$y + [dict get $window_recharge gate]}] 1 2
+hwire m2 [expr {$y + [dict get $window_recharge gate]}] 0.2 [expr {-$bus(gnd) - 0.4}] 0.3
+stack [expr {-$bus(gnd)}] [expr {$y + [dict get $window_recharge gate]}] 2 3
+
+# one vstore well for the feed and the window recharge
+rect nwell -3.0 [expr {$feed_y - 1.0}] 3.0 [expr {$window_recharge_y + 1.0}]
+
+# window pair: one two-finger device, a1 on the left strip, kickg in the middle, b1 on the right.
+# kickg leaves on an m4 trunk past the detector to the switches' gates and the window cap
+set window [single sky130_fd_pr__nfet_01v8_lvt 0.42 2.0 2 0.0 $window_y]
+stage1_gates $window 1
+strip_via 0 $window_y
+hwire m2 $window_y 0.0 $kickg_x 0.3
+stack $kickg_x $window_y 2 4 0.6 0.6
+
+# kick detector: one two-finger device, kickon in the middle, gnd on the outer strips, gates on
+# a1 at the left and b1 at the right. at this pitch vias on neighbouring strips would be too
+# close, so the outer ones sit higher than the middle one
+set detector [single sky130_fd_pr__nfet_01v8_lvt 1.0 0.15 2 0.0 $detector_y]
+set y $detector_y
+set strips [dict get $detector strips]
+stage1_gates $detector 0
+foreach side {-1 1} {
+    set x [lindex $strips [expr {1 + $side}]]
+    strip_via $x [expr {$y + 0.3}]
+    hwire m2 [expr {$y + 0.3}] $x [expr {$side * ($bus(gnd) + 0.4)}] 0.3
+    stack [expr {$side * $bus(gnd)}] [expr {$y + 0.3}] 2 3
+}
+strip_via [lindex $strips 1] [expr {$y - 0.3}]
+vwire m2 0 [expr {$y - 0.3}] $switch_y 0.3
+
+# stage-1 buses down from the park detector past the window pair to the kick detector
+foreach side {-1 1} {
+    set x [expr {$side * $bus(sig1)}]
+    set end [expr {$detector_y + $side * [dict get $detector gate] - 0.3}]
+    vwire m3 $x [expr {[dict get $det y] - $side * [dict get $det lane]}] $end 0.5
+}
 
 # plate switches: kickon on the inner strips, kicka and kickb out to the spines, gates on kickg
 foreach side {-1 1} {
@@ -718,41 +785,36 @@ foreach side {-1 1} {
 }
 set kickg_y [expr {$switch_y + [dict get $switch gate]}]
 hwire m2 $switch_y [expr {-abs($inner)}] [expr {abs($inner)}] 0.3
-stack 0 $kickg_y 1 2
-vwire m2 0 $window_y $kickg_y 0.3
+stack $kickg_x $kickg_y 1 4 0.6 0.6
 
-# kick detector: one two-finger device, a1 on the left strip, kickon in the middle, b1 on the
-# right. below l = 0.26 the generator puts the left gate contact below and the right one above,
-# so each gate is strapped on m1 to the far strip and leaves for that side's stage-1 bus, which
-# comes down from the park detector
-set detector [single sky130_fd_pr__nfet_01v8_lvt 1.0 0.15 2 0.0 $detector_y]
-set y $detector_y
-set strips [dict get $detector strips]
-set reach [expr {[dict get $detector ring] + 0.6}]
-foreach side {-1 1} {
-    set xg [expr {$side * [dict get $detector pitch] / 2.0}]
-    set far [lindex $strips [expr {1 - $side}]]
-    set yb [expr {$y + $side * [dict get $detector gate]}]
-    set x [expr {-$side * $bus(sig1)}]
-    rect m1 [expr {$xg - 0.13}] [expr {$y + $side * [dict get $detector pad]}] [expr {$xg + 0.13}] $yb
-    rect m1 [expr {$far - 0.115}] [expr {$y + $side * 0.3}] [expr {$far + 0.115}] $yb
-    hwire m1 $yb [expr {$xg + $side * 0.13}] [expr {-$side * $reach}] 0.3
-    stack [expr {-$side * $reach}] $yb 1 2
-    hwire m2 $yb [expr {-$side * $reach}] [expr {$x - $side * 0.4}] 0.3
-    stack $x $yb 2 3
-    vwire m3 $x [expr {[dict get $det y] + $side * [dict get $det lane]}] [expr {$yb - 0.3}] 0.5
-}
-strip_via [lindex $strips 1] $y
-vwire m2 0 $y $switch_y 0.3
-set bottom [expr {min($bottom, $y - 2.3)}]
+# window cap: kickg on the top plate, gnd on the bottom plate, which the gnd buses run into.
+# v1 and vstore step out round it below the a1 bus, which ends lowest, and keep the 1.34 um
+# that capm.11 asks of unrelated m3
+set step(vstore) [expr {$detector_y - [dict get $detector gate] - 1.1}]
+set step(v1) [expr {$step(vstore) - 1.2}]
+set foot(v1) 8.8
+set foot(vstore) 9.95
+set window_top [expr {$step(v1) - 1.8}]
+set window_cap_y [expr {$window_top - $window_size / 2.0}]
+mim 0.0 $window_cap_y $window_size $window_size
+vwire m4 $kickg_x $window_y [expr {$window_top - 1.0}] 0.6
+set bottom [expr {min($bottom, $window_top - $window_size - 0.2)}]
 
-# vertical buses
+# vertical buses; a supply given a step turns out to its foot column there
 set b1_end $b1_cross
 set a1_end $a1_cross
 foreach side {-1 1} {
     foreach net {gnd v1 vstore} top [list [expr {[dict get $clamp y] + 0.5}] [expr {$v1_y + 0.5}] [expr {$vstore_y1 + 3.5}]] {
-        vwire m3 [expr {$side * $bus($net)}] $top $bottom 0.8
-        pin $net m3 [expr {$side * $bus($net) - 0.4}] $bottom [expr {$side * $bus($net) + 0.4}] [expr {$bottom + 0.8}]
+        set x [expr {$side * $bus($net)}]
+        if {[info exists step($net)]} {
+            set foot_x [expr {$side * $foot($net)}]
+            vwire m3 $x $top [expr {$step($net) - 0.4}] 0.8
+            hwire m3 $step($net) $x $foot_x 0.8
+            set x $foot_x
+            set top [expr {$step($net) + 0.4}]
+        }
+        vwire m3 $x $top $bottom 0.8
+        pin $net m3 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] [expr {$bottom + 0.8}]
     }
     vwire m3 [expr {$side * $bus(sig0)}] [expr {$c0_y + 0.3}] [expr {[dict get $p0 y] - $side * [dict get $p0 lane] - 0.4}] 0.6
 }
@@ -765,7 +827,7 @@ vwire m3 $bus(sig2) [expr {$c2_drop + 0.3}] [expr {[dict get $p2 y] - [dict get 
 pin rfp m3 -25.0 -0.8 -15.0 0.2
 pin rfn m3 15.0 -0.8 25.0 0.2
 
-box values -100um -1200um 100um -800um
+box values -100um -1300um 100um -800um
 select area
 move n 1000um
 select clear
