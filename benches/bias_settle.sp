@@ -15,6 +15,7 @@ rload vstore 0 {rload}
 
 .ic v(vstore)={vinit} v(v1)={v1init} v(xdut.g0a)={vgate} v(xdut.g0b)={vgate}
 .ic v(xdut.kicka)={vkick} v(xdut.kickb)={vkick} v(xdut.kickg)={vkick}
+.ic v(xdut.kickx)={vkick} v(xdut.rfon)={vkick}
 bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 bkick kick 0 v=(v(xdut.kicka) + v(xdut.kickb))/2
 

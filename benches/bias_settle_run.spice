@@ -1,6 +1,6 @@
 * from rest at the amplitude that benches/pce_search.spice found: vstore and v1 at the first
 * starts of that search, the stage-0 gates at v1, where the pull-ups park them without a carrier,
-* and the start-kick plates and window at vstore, where their recharge leaves them.
+* and the start kick's plates, window and recharge node and rfon at vstore, where they rest.
 * the deck supplies biasavg, the gates' mean through a filter of a few ns, so that the stop
 * condition does not trip on the carrier. the run stops once biasavg is within 10 mv of the
 * equilibrium and ends at 11 us otherwise, when 11 us is printed as a lower bound, past the

@@ -19,6 +19,7 @@ vddt vddt 0 0
 * storage, v1 and the stage-0 gates start where the search puts them (benches/pce_search.spice)
 .ic v(vstore)={vinit} v(xdut.v1)={v1init} v(xdut.xrect.g0a)={vgate} v(xdut.xrect.g0b)={vgate}
 .ic v(xdut.xrect.kicka)={vkick} v(xdut.xrect.kickb)={vkick} v(xdut.xrect.kickg)={vkick}
+.ic v(xdut.xrect.kickx)={vkick} v(xdut.xrect.rfon)={vkick}
 bv1 v1 0 v=v(xdut.v1)
 bbias bias 0 v=(v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
 bkick kick 0 v=(v(xdut.xrect.kicka) + v(xdut.xrect.kickb))/2

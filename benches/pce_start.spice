@@ -5,5 +5,9 @@
 .param vinit={sqrt(0.5e-3*pwr(10, pin_dbm/10)*rload)}
 .param v1init={vinit/2}
 .param vgate={-0.85*sqrt(2e-3*pwr(10, pin_dbm/10)*3200)/2}
-* the start-kick plates and window at 0 v, where a carrier that has run for a while leaves them
+* the start kick's plates, window and recharge node, and rfon, at 0 v, where a carrier that has
+* run for a while holds them. with rfon at vstore, rfoff would start low and the recharge would
+* feed the floating plates for the rest of the record, which moved the gates' equilibrium at tt
+* from -0.39 to -0.32 v. the searches print the plates' drift, the one of these that couples onto
+* the gates
 .param vkick=0

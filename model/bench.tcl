@@ -192,7 +192,8 @@ proc held_run {name available_dbm vhold} {
 
 vhold vstore 0 $vhold
 .ic v(xdut.v1)=[expr {$vhold / 2}] v(xdut.xrect.g0a)=$gate_level v(xdut.xrect.g0b)=$gate_level
-.ic v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0 v(xdut.xrect.kickg)=0
+.ic v(xdut.xrect.kicka)=0 v(xdut.xrect.kickb)=0 v(xdut.xrect.kickg)=0 v(xdut.xrect.kickx)=0
+.ic v(xdut.xrect.rfon)=0
 
 [plain_control 300e-9 {meas tran inet avg i(vhold) from=FROM to=TO
 echo result inet $&inet}]
