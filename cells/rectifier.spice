@@ -39,10 +39,12 @@ xmpb v1 park g0b v1 sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.29 pd=2.29 ps
 xcka g0a kicka sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xckb g0b kickb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * sources on gnd, so that kickon never follows a1 and b1 below ground
-xmkda kickon a1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
-xmkdb kickon b1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.265 as=0.265 pd=2.53 ps=2.53
-xmka kicka kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
-xmkb kickb kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.0 ps=1.0
+xmkda kickon a1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.53 as=0.53 pd=4.53 ps=4.53
+xmkdb kickon b1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.53 as=0.53 pd=4.53 ps=4.53
+* 2/0.5: at ss_cold kickg is near the threshold by the time the plates are halfway down, and a
+* narrower switch leaves them there
+xmka kicka kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.53 as=0.53 pd=4.53 ps=4.53
+xmkb kickb kickg kickon gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.53 as=0.53 pd=4.53 ps=4.53
 * window: 14 x 14 um against 0.42/2 sets it; short gates, because every femtofarad on a1 and b1
 * costs efficiency
 xcwin kickg gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
