@@ -246,8 +246,8 @@ Stage-0 start kick
    device        type                         size        reason
    ============  ===========================  ==========  ======================================================================================================================================
    xcka/b        cap_mim_m3_1                 25 x 25 um  about 3.5 times the gates' own 0.35 pF, so the gates fall by about 0.6 of VSTORE; bottom plates on the kick nodes
-   xmkda/b       nfet_01v8_lvt, gates a1, b1  1/0.15      sources on ground, so kickon never follows a1 and b1 below ground; pulls the plates down within 0.1 us
-   xmka/b        nfet_01v8_lvt, gate kickg    0.42/0.5    plate switches
+   xmkda/b       nfet_01v8_lvt, gates a1, b1  2/0.15      sources on ground, so kickon never follows a1 and b1 below ground; pulls the plates down within 0.1 us
+   xmka/b        nfet_01v8_lvt, gate kickg    2/0.5       plate switches; at ss_cold kickg nears the threshold while the plates are still halfway down, and 0.42/0.5 left them there
    xcwin         cap_mim_m3_1                 14 x 14 um  window, about 0.2 us with xmwa/b
    xmwa/b        nfet_01v8_lvt, a1-b1         0.42/2      pull kickg to the troughs of a1 and b1, below the plates' troughs, so that xmka/b stay off under the carrier; short gates on a1 and b1
    xmrx          pfet_01v8, gate rfoff        0.42/20     recharge without a carrier, too weak to hold the plates up while the window is open
@@ -262,6 +262,7 @@ Stage-0 start kick
    * plates switched to rfon while kickg, rfoff inverted, was high: at the carrier's end kickg rose and the plates loaded rfon, which then rose too slowly to kick park, so the gates stayed pumped and the own current 10 us after the carrier read 37.6 uA at ff_hot against 2.73 uA without the kick.
    * the same with a detector of its own, sources on a1 and b1: it passed pgtime at every corner on the drawn cell (0.36 to 0.88 us with the crossings, clean-clone CI run on 1339b66), but rfoff never rises at ss_cold with VSTORE at 0.64 V, the efficiency point, so the window stayed open and the plates followed kickon below ground. The efficiency search ended at 37.6% at ss_cold (bias -0.714 V) and 52.6% at tt, the sensitivity searches ran out of runs and the model testbench passed its time-out. A window that closes on rfoff cannot serve, because at the slow corners no pfet switches at that VSTORE.
    * a window closed by a pair of 0.42/20 devices on a1 and b1: 0.43 us at ss_cold, but their gates cost 0.28 points at tt (53.33% against 53.61% with 0.42/4). With 0.42/1 or 0.42/2 and a 7 x 7 um window cap the window closed before the plates had followed, and PG did not rise within 1.2 us at ff -40 C; 20 x 20 um plates with 1 um switches missed the same way.
+   * the final circuit with 0.42/0.5 switches and a 1/0.15 kick detector, drawn: the plates stopped near 0.4 V at ss_cold, where kickg had fallen to the switches' threshold, the gates near 0.2 V, and harvest from 0.9 V at rest gave one PG cycle at ss_cold (first PG after 2.89 us, second rise at 5.62 us and its fall after the record), clean-clone CI run on 94447a6. Scratch copies of that extraction with the switches at 2/0.5 and the detector at 2/0.15 gave two cycles, the first PG after 2.30 us.
 
    The final circuit read, in the same runs: PG 0.35 us after RF on at tt, 0.42 us at ss_cold, 0.30 us at ff_hot, 0.28 us at ss 85 C, 0.49 us at sf -40 C, 0.79 us at ff -40 C (0.93 us with resistors and capacitors low); efficiency at a fixed emf and bias start 53.70, 45.07 and 55.15% at tt, ss_cold and ff_hot against 53.71, 45.04 and 55.12% without the kick, with the gates within 3 mV of where they settle without it; gate stress at 0 dBm 1.943 V at tt as before, still set by stage 2's devices; iq at ff_hot 0.186 uA and own current at 1.45 V 2.466 uA, against 0.184 and 2.462 uA; own current 10 us after the carrier 2.76, 1.85 and 1.24 uA at ff_hot, tt and ss_cold with the kick's nodes started low, against 2.72, 1.89 and 1.06 uA without the kick.
 
@@ -277,6 +278,9 @@ CPU time of the carrier testbenches
 
 Start of pgtime and harvest
    The tester's ramp released 0.2 us before the carrier left V1 and the stage-0 gates near ground, where no chip that has waited at its storage voltage has them (PG late when the carrier finds the chip at rest, above). Both testbenches now start from the operating point with VSTORE held at the start voltage by the tester through its 100 Ohm relay and RF off, open the relay 50 ns before the carrier, and start the carrier with a 2 ns rise of its envelope at 0.2 us. At 0.9 V the storage is below the falling trip at every corner, so the detector has one state there and the operating point holds PG low, which pgtime prints as pg_on_v with the gates' level (bias_on_v) and V1 (v1_on_v) at carrier on. The records are 1.3 us shorter than before. The efficiency, sensitivity, model and iq testbenches start the circuit in the carrier's steady state by .ic, and they start the start-kick plates at 0 V, where a carrier that has run for a while leaves them; the efficiency and sensitivity searches print the plates' drift with the others.
+
+Start kick in the efficiency testbenches
+   The efficiency search started only the kick's plates at 0 V, and rfon came from the operating point with RF off, at VSTORE. rfoff then started low, the recharge xmrx was on until the detector had pulled rfon down, and the charge it left on kickx reached the floating plates through xmra and xmrb for the rest of the record. The plates drifted by +0.47 mV/us, and the gates' equilibrium at tt moved from -0.392 to -0.315 V, which read 55.13% where the settled circuit gives about 54.3% (clean-clone CI run on 94447a6, then a scratch copy of its pce run with kickx and rfon also started at 0 V, -0.392 V and -0.006 mV/us). The efficiency, sensitivity and model testbenches now start the plates, kickg, kickx and rfon at 0 V, where a carrier that has run for a while holds them, and print the plates' drift.
 
 Run time as logged
    ngspice 45 on this machine was built without getrusage, so `rusage totalcputime` prints the run's elapsed time. Every testbench logs it at the end of its control block, and benches/cputime.tcl adds the logs up per testbench. With one thread a run and no more runs than cores, elapsed time equals CPU time.
