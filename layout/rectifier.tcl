@@ -629,8 +629,8 @@ set recharge_y -169.0
 set feed_y -174.0
 set window_recharge_y -176.7
 set window_y -179.5
-set detector_y -182.5
-set switch_y -185.5
+set detector_y -182.8
+set switch_y -186.8
 set switch_x 4.6
 set window_size 14.0
 set kickg_x 1.2
@@ -652,9 +652,9 @@ foreach side {-1 1} {
 
 # device of a mirrored plate pair at (x, y): outer strip out to its side's spine on m2, a via
 # on the inner strip; returns the device and the inner strip's position
-proc plate_device {device l x y side} {
+proc plate_device {device w l x y side} {
     global spine_x
-    set info [single $device 0.42 $l 1 $x $y]
+    set info [single $device $w $l 1 $x $y]
     set strips [dict get $info strips]
     set outer [lindex $strips [expr {(1 + $side) / 2}]]
     set inner [lindex $strips [expr {(1 - $side) / 2}]]
@@ -695,7 +695,7 @@ proc stage1_gates {info crossed} {
 foreach side {-1 1} {
     set x [expr {$side * $bus(vstore)}]
     set y $recharge_y
-    lassign [plate_device sky130_fd_pr__pfet_01v8 4.0 $x $y $side] recharge inner
+    lassign [plate_device sky130_fd_pr__pfet_01v8 0.42 4.0 $x $y $side] recharge inner
     set yg [expr {$y + [dict get $recharge gate]}]
     gate_bar $recharge [expr {$x - 0.2}] [expr {$x + 0.2}]
     stack $x $yg 1 2
@@ -756,7 +756,7 @@ stack $kickg_x $window_y 2 4 0.6 0.6
 # kick detector: one two-finger device, kickon in the middle, gnd on the outer strips, gates on
 # a1 at the left and b1 at the right. at this pitch vias on neighbouring strips would be too
 # close, so the outer ones sit higher than the middle one
-set detector [single sky130_fd_pr__nfet_01v8_lvt 1.0 0.15 2 0.0 $detector_y]
+set detector [single sky130_fd_pr__nfet_01v8_lvt 2.0 0.15 2 0.0 $detector_y]
 set y $detector_y
 set strips [dict get $detector strips]
 stage1_gates $detector 0
@@ -780,7 +780,7 @@ foreach side {-1 1} {
 foreach side {-1 1} {
     set x [expr {$side * $switch_x}]
     set y $switch_y
-    lassign [plate_device sky130_fd_pr__nfet_01v8_lvt 0.5 $x $y $side] switch inner
+    lassign [plate_device sky130_fd_pr__nfet_01v8_lvt 2.0 0.5 $x $y $side] switch inner
     gate_bar $switch [expr {-$switch_x - 0.2}] [expr {$switch_x + 0.2}]
 }
 set kickg_y [expr {$switch_y + [dict get $switch gate]}]
