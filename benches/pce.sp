@@ -24,6 +24,12 @@ bv1 v1 0 v=v(xdut.v1)
 bbias bias 0 v=(v(xdut.xrect.g0a) + v(xdut.xrect.g0b))/2
 bkick kick 0 v=(v(xdut.xrect.kicka) + v(xdut.xrect.kickb))/2
 
+* replica of stage 1's PMOS (40/0.2) at 1 uA, gate and drain on ground: vsgrep reads its
+* source-gate voltage, which follows their threshold over process and temperature, and sets where
+* the search first starts the stage-0 gates (benches/pce_start.spice)
+ireplica 0 vsgrep 1u
+xreplica 0 0 vsgrep vsgrep sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=5.8 as=5.8 pd=1.16 ps=1.16
+
 * the record grows with the load, which sets the settling of the storage node. at
 * 100 kohm the storage has settled by 1.1 us, after the dip where pg first rises. at
 * least 600 ns, so that the bias drift is read over 130 ns past the couplers' re-bias. the

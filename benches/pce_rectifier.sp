@@ -20,6 +20,12 @@ rload vstore 0 {rload}
 bbias bias 0 v=(v(xdut.g0a) + v(xdut.g0b))/2
 bkick kick 0 v=(v(xdut.kicka) + v(xdut.kickb))/2
 
+* replica of stage 1's PMOS (40/0.2) at 1 uA, gate and drain on ground: vsgrep reads its
+* source-gate voltage, which follows their threshold over process and temperature, and sets where
+* the search first starts the stage-0 gates (benches/pce_start.spice)
+ireplica 0 vsgrep 1u
+xreplica 0 0 vsgrep vsgrep sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=5.8 as=5.8 pd=1.16 ps=1.16
+
 vstop stop 0 {max(600n, 400n + rload*12p)}
 vtstep tstep 0 10p
 

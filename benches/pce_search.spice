@@ -1,9 +1,10 @@
 * delivered-power and stage-0 bias search shared by the efficiency testbenches
 *
 * the deck supplies the nodes rfp, rfn, vstore, v1, bias (the mean of the two stage-0 gates) and
-* kick (the mean of the two start-kick plates), the probes vinp and vinn, the sources stop and
-* tstep, the parameters amp, pin_dbm and rload, and an .ic of vstore, v1, both gates and both
-* plates from vinit, v1init, vgate and vkick (benches/pce_start.spice).
+* kick (the mean of the two start-kick plates), vsgrep (the source-gate voltage of a replica of
+* stage 1's PMOS at 1 ua), the probes vinp and vinn, the sources stop and tstep, the parameters
+* amp, pin_dbm and rload, and an .ic of vstore, v1, both gates and both plates from vinit,
+* v1init, vgate and vkick (benches/pce_start.spice).
 * each transient takes one step of the emf amplitude towards pin_dbm delivered and one of the
 * gates' start towards the level where their drift changes sign, and restarts vstore and v1
 * where the last one ended. the first run that meets both is the figure, and writes pce.dat.
@@ -56,11 +57,13 @@ end
 * power search on the emf amplitude in db: secant steps until the target is bracketed, then
 * false position inside the bracket, halving the weight of an end that stays (illinois),
 * because delivered power can jump where the rectifier turns on. the first slope is 1.4 db
-* per db, not 1: the input resistance falls as the amplitude grows
+* per db, not 1: the input resistance falls as the amplitude grows. the first amplitude takes
+* 0.65 of the available power as delivered, which lands within 0.2 db of the target at -10 dbm
+* (0.7 fell 0.14 to 0.41 db short at the three corners)
 if $?fixed_amplitude
   let first = 20*log10(v(amplitude))
 else
-  let first = 20*log10(sqrt(8*50*1e-3*10^($target_dbm/10)/0.7))
+  let first = 20*log10(sqrt(8*50*1e-3*10^($target_dbm/10)/0.65))
 end
 set amp_db = "$&first"
 set last_db = 0
@@ -77,8 +80,10 @@ set side = 0
 * the same secant and illinois steps on the drift, which falls as the start deepens near the
 * equilibrium but has a hump above it. the first slope is a guess of 0.1 mv/us per mv, a
 * secant of the wrong sign keeps the guess and grows the step by half, and no step moves the
-* start by more than 0.15 v
-let first = v(gatestart)/10^($amp_db/20)
+* start by more than 0.15 v. the first start is vgate moved by 0.8 of the replica's shift from
+* the 0.651 v that it reads at tt: the equilibrium moves by -0.185 v at ss_cold and +0.145 v at
+* ff_hot, where the replica reads +0.225 and -0.209 v
+let first = (v(gatestart) - 0.8*(v(vsgrep) - 0.651))/10^($amp_db/20)
 set gate_x = "$&first"
 set last_x = 0
 set last_drift = 0
@@ -263,6 +268,12 @@ while $count lt 14
       let secant = ($drift - $last_drift)/($gate_x - $last_x)
       if secant lt 0
         let slope = secant
+        * two runs a millivolt or two apart can drift alike, and their secant would take the
+        * 0.15 v step; none is taken flatter than 0.02 mv/us per mv, the flattest seen near an
+        * equilibrium
+        if slope gt -20*$amp_v
+          let slope = -20*$amp_v
+        end
       else
         let grow = 1.5*abs($gate_x - $last_x)
       end

@@ -289,7 +289,7 @@ Match detuned by the clamp and the extraction
    The network was tuned to the first cut's schematic, whose pins read 3.34 kOhm with 128 fF. With the clamp and both cells extracted they read 3.17 kOhm with 196 fF in the pumped steady state at tt, and the first search step at -10 dBm missed by 1.0 dB. The network was tuned again, once at tt, to the extracted core: the shunt inductor resonates 196 fF (160 nH) and the lattice's Z0 is sqrt(50 x 2.84 kOhm) = 377 Ohm (66.6 nH, 0.469 pF), each element still with Q 30. The first search step then lands within 0.03 dB at -10 and -8 dBm.
 
 Stage-0 start set from VSTORE
-   Starting the stage-0 gates at -VSTORE/2 holds only where the carrier swing and VSTORE are in the ratio of -10 dBm into 11 kOhm. At -14 dBm into 100 kOhm that start was -0.7 V, far below the gates' equilibrium, the stage-1 PMOS conducted backwards and VSTORE fell from 1.27 to 0.29 V within the record (clean-clone CI run, extracted). At -8 dBm the same start read 61.1% where about 67% was expected. The gates now start at minus 0.85 of the pin half-swing expected at the target power, which is their measured equilibrium (0.34 V at 0.8 V differential).
+   Starting the stage-0 gates at -VSTORE/2 holds only where the carrier swing and VSTORE are in the ratio of -10 dBm into 11 kOhm. At -14 dBm into 100 kOhm that start was -0.7 V, far below the gates' equilibrium, the stage-1 PMOS conducted backwards and VSTORE fell from 1.27 to 0.29 V within the record (clean-clone CI run, extracted). At -8 dBm the same start read 61.1% where about 67% was expected. The gates then started at minus 0.85 of the pin half-swing expected at the target power, their equilibrium at tt then (0.34 V at 0.8 V differential); their first start now follows the replica described in Bias search over the time-outs.
 
 Clamp cost at -10 dBm
    At tt on the schematic, before the match was retuned, pce read 48.99% and 0.731 V with the clamp in place and 49.64% and 0.740 V with xmcl deleted (plain ngspice copy of the same run). The clamp's off-state leakage and capacitance cost about 0.7 points.
@@ -305,6 +305,9 @@ Runs over the 10-minute limit on the extracted core
 
 Stage-0 bias in its own steady state
    Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, found by the testbench at each corner and printed as bias_v with its drift. benches/pce_search.spice runs one transient per step and moves two things in each: the emf amplitude towards the delivered power (secant, then Illinois false position, as before) and the start of the two stage-0 gates towards the level where their drift is zero (the same steps on the drift, in start volts over emf volts, because the equilibrium follows the swing). The drift is the change of the gates' mean between the 20 carrier cycles from 450 ns and the last 20 cycles. VSTORE and V1 start at their first estimates (benches/pce_start.spice) and from then on where the last run ended, and their drifts over the same span are printed as vstore_drift_mv_per_us and v1_drift_mv_per_us. A run is the figure once the delivered power is within 0.05 dB and the gates drift by less than 0.1 mV/us, or the line through this run and the last one that drifted the other way crosses zero within 1 mV of this run's start. The search stops after 14 runs without one, prints that it did not converge, and writes no pce.dat. benches/bias_search.spice is the same search at a fixed amplitude, for the model's fit points, and states what the deck must give and what it prints. tests/search.test runs both on a toy with a set equilibrium and set drifts.
+
+Bias search over the time-outs
+   With the start kick in place, the project's CI run failed: the model testbench at ss_cold passed its 15-minute time-out. Its compared point runs the efficiency search, which at ss_cold took 13 runs (1104 s logged in a local clean-clone run on d5922d4 that shared the machine with other runs). The search started the stage-0 gates at minus 0.85 of the pin half-swing, -0.34 V at -10 dBm, 235 mV shallower than their equilibrium at ss_cold (-0.575 V). On that side the drift is flat (-2.4 to -1.3 mV/us over 150 mV), so its secant overstepped to -0.643 V (+5.7 mV/us), and the Illinois steps, with amplitude changes that move the start in proportion, took eight more runs. At tt two runs 1.4 mV apart drifted alike and their secant took the full 0.15 V step. The search now starts the gates at -0.41 V at -10 dBm, 8 mV deeper for each dB more, moved by 0.8 of the shift of a replica PMOS (stage 1's 40/0.2 at 1 uA, in the testbench) from the 0.651 V source-gate voltage that it reads at tt: it reads 0.861 V at ss_cold and 0.468 V at ff_hot, where the equilibrium lies 0.185 V deeper and 0.145 V shallower. No secant is taken flatter than 0.02 mV/us per mV, and the first amplitude takes 0.65 of the available power as delivered instead of 0.7. Runs and logged time (`signoff sim signoff/harvester.toml pce --corner tt`, and at ss_cold and ff_hot with `--at pin_dbm=-10 --at rload=11000`, extracted core; before, the run on d5922d4): -10 dBm at tt 2 runs, 168 s (6, 550 s); ss_cold 2 runs, 147 s (13, 1104 s); ff_hot 6 runs, 417 s (4, 351 s); -8 dBm 5 runs, 382 s (3, 282 s); -14 dBm 3 runs, 253 s (5, 463 s). The efficiency read 54.82% at tt (54.68%), 45.42% at ss_cold (45.44%) and 58.97% at ff_hot (58.98%). The rectifier alone now takes 1 to 3 runs (`signoff sim signoff/rectifier.toml pce_rectifier --corner tt,ss_cold,ff_hot`). At ff_hot the drift scatters by about 0.05 mV/us between starts 2 mV apart, and the search there still takes 4 to 6 runs.
 
 Tolerance of the bias search
    Near the equilibrium at tt the efficiency moves by about 0.027 points per millivolt of bias (52.7% at -0.42 V and 51.9% at -0.45 V at fixed emf, design review R17), and the drift by 0.15 to 0.33 mV/us per millivolt (harvester at tt, steps of the search above). A drift within 0.1 mV/us then leaves the bias within 0.7 mV of its equilibrium, and the 1 mV line within 1 mV, 0.02 and 0.03 points. At ss_cold the drift changes faster with the level (about 0.7 mV/us per mV on the rectifier alone). A 3 us record on the rectifier alone from a start 3 mV off the equilibrium at tt (the first version of the search, below) moved the bias by 1.1 mV and kept the efficiency within 51.94 to 52.01%. Run: plain ngspice on a copy of the pce_rectifier run folder at tt.

@@ -98,6 +98,22 @@ test search-1.2 {equilibrium at -0.12 v, above the first start} -body {
     }
 } -result {}
 
+# the first start is vgate, -0.41 v at -10 dbm, moved by 0.8 of the replica's shift from 0.651 v
+proc first_start {result} {
+    if {![regexp -line {^search step 0 amp \S+ gate start (\S+) } [dict get $result output] -> start]} {
+        return "no first step"
+    }
+    return [format %.4f $start]
+}
+
+test search-1.4 {first start at tt and with the replica 0.21 v higher} -body {
+    set cold [run_case cold]
+    list [first_start [run_case deep]] [first_start $cold] [check $cold {
+        bias_v -0.6 0.0011
+        bias_drift_mv_per_us 0 0.11
+    }]
+} -result {-0.4100 -0.5780 {}}
+
 # 100 uw delivered into the 180 ohm pins, read from pce.dat by the efficiency measurement
 test search-1.3 {delivered power within 0.05 db of -10 dbm} -body {
     set result [run_case deep]
@@ -134,13 +150,15 @@ test search-3.2 {record too short to read the drift} -body {
         [expr {[string match "*leaves less than 100 ns*" [dict get $result output]] ? {} : {no message}}]
 } -result {}
 
-# from 0.3708 v towards -0.3 v at 2 /us, within 10 mv after ln(67.08)/2e6 s plus the 5 ns filter
+# from 0.3708 v towards -0.3 v at 2 /us, within 10 mv of the equilibrium that the search found
+# (within 1 mv of -0.3 v) after ln(0.6708/(0.31 + equilibrium))/2e6 s plus the 5 ns filter:
+# 2.108 us where it found -0.3 v exactly
 test settle-1.1 {time from rest to within 10 mv of the equilibrium} -body {
-    check [run_case settle] {
-        settle_us 2.108 0.01
-        bias_equilibrium_v -0.3 0.001
-        bias_rest_v 0.37081 0.0001
-    }
+    set result [run_case settle]
+    set found [expr {[dict exists $result figures bias_equilibrium_v]
+        ? [dict get $result figures bias_equilibrium_v] : -0.3}]
+    set expected [expr {log(0.67081 / (0.31 + $found)) / 2.0 + 0.005}]
+    check $result [list settle_us $expected 0.01 bias_equilibrium_v -0.3 0.001 bias_rest_v 0.37081 0.0001]
 } -result {}
 
 test settle-1.2 {not within 10 mv after 11 us: 11 us and a line that says so} -body {

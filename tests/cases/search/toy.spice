@@ -16,6 +16,9 @@ istore 0 vstore 20n
 cv1 v1 0 10p
 iv1 v1 0 10n
 
+* the replica's source-gate voltage, as the testbenches' pfet reads it at a corner
+vvsgrep vsgrep 0 {vsg}
+
 ckick kick 0 10p
 ikick 0 kick 30n
 
