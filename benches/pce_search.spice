@@ -8,7 +8,8 @@
 * each transient takes one step of the emf amplitude towards pin_dbm delivered and one of the
 * gates' start towards the level where their drift changes sign, and restarts vstore and v1
 * where the last one ended. the first run that meets both is the figure, and writes pce.dat.
-* with fixed_amplitude set, amp is kept (benches/bias_search.spice, which has the outputs)
+* with fixed_amplitude set, amp is kept (benches/bias_search.spice, which has the outputs), and
+* with coarse_bias set, the drift is taken within 0.2 mv/us instead of 0.1 (model/bench.tcl)
 
 vtarget target 0 {pin_dbm}
 * above 50 kohm the figure is vrect, with a margin of tenths of a volt, and the drift there
@@ -77,12 +78,14 @@ set high_err = 0
 set side = 0
 
 * bias search on the gates' start over the amplitude, whose equilibrium follows the swing:
-* the same secant and illinois steps on the drift, which falls as the start deepens near the
-* equilibrium but has a hump above it. the first slope is a guess of 0.1 mv/us per mv, a
-* secant of the wrong sign keeps the guess and grows the step by half, and no step moves the
-* start by more than 0.15 v. the first start is vgate moved by 0.8 of the replica's shift from
-* the 0.651 v that it reads at tt: the equilibrium moves by -0.185 v at ss_cold and +0.145 v at
-* ff_hot, where the replica reads +0.225 and -0.209 v
+* secant steps on the drift, then false position inside the bracket. the drift is far steeper
+* on the deep side than on the shallow one, so an end that stays is weighted by 1 - (new
+* drift)/(last drift on the same side), or by half where that is not positive (anderson and
+* bjorck). the first slope is a guess of 0.1 mv/us per mv, a secant of the wrong sign keeps the
+* guess and grows the step by half, and no step moves the start by more than 0.15 v. the first
+* start is vgate moved by 0.8 of the replica's shift from the 0.651 v that it reads at tt: it
+* reads 0.861 v at ss_cold and 0.468 v at ff_hot, where the equilibrium lies 0.185 v deeper and
+* 0.145 v shallower
 let first = (v(gatestart) - 0.8*(v(vsgrep) - 0.651))/10^($amp_db/20)
 set gate_x = "$&first"
 set last_x = 0
@@ -104,6 +107,9 @@ set bias_side = 0
 * a drift within 0.1 mv/us leaves the gates within about 1 mv of their equilibrium at tt,
 * where the efficiency moves by 0.03 points a millivolt (doc/design_notes.rst, Testbenches)
 let drift_tolerance = v(drifttol)
+if $?coarse_bias
+  let drift_tolerance = 0.2
+end
 set drift_tolerance = "$&drift_tolerance"
 
 set count = 0
@@ -235,8 +241,12 @@ while $count lt 14
   * bias, in volts of start over volts of emf
   if $drift gt 0
     if $bias_side eq 1
-      let half = $shallow_drift/2
-      set shallow_drift = "$&half"
+      let scale = 1 - $drift/$deep_true
+      if scale le 0
+        let scale = 0.5
+      end
+      let weight = $shallow_drift*scale
+      set shallow_drift = "$&weight"
     end
     set deep_x = $gate_x
     set deep_v = $gate_v
@@ -247,8 +257,12 @@ while $count lt 14
     set bias_side = 1
   else
     if $bias_side eq -1
-      let half = $deep_drift/2
-      set deep_drift = "$&half"
+      let scale = 1 - $drift/$shallow_true
+      if scale le 0
+        let scale = 0.5
+      end
+      let weight = $deep_drift*scale
+      set deep_drift = "$&weight"
     end
     set shallow_x = $gate_x
     set shallow_v = $gate_v

@@ -9,7 +9,10 @@ cstore vstore 0 {cstore}
 .control
 set wr_singlescale
 set wr_vecnames
-* a time, not an efficiency, so a 20 ps step serves
+* a time, not an efficiency, so a 20 ps step serves. the record stops once pg passes 1 v, above
+* vstore/2 at every trip, so that it holds no more carrier than the figure needs; at most it
+* holds 2.5 us of carrier
+stop when v(pg) > 1
 tran 20p 2.7u 0 20p
 
 * the rest state that the carrier finds

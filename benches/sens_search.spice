@@ -4,8 +4,8 @@
 * the deck supplies the nodes vstore, pg, half (vstore/2), v1, bias (the mean of the two
 * stage-0 gates) and kick (the mean of the two start-kick plates), the tester source vforce with
 * the ramp of benches/trip_ramp.spice, the emf amplitude parameter amp (zero for the ramp), an .ic
-* of v1 and both gates from the parameters v1init and vgate, and one of both plates at 0 v. it prints sens_dbm, trip_v, net_current_ua, bias_v and the drifts, or a line
-* that says why there is none
+* of v1, both gates and both plates from the parameters v1init, vgate and vkick. it prints
+* sens_dbm, trip_v, net_current_ua, bias_v and the drifts, or a line that says why there is none
 
 * the stage-0 gates settle where a few na of net current balance against about 0.5 ma of coupler
 * current, so at the default reltol of 1e-3 their equilibrium moves by tenths of a volt with the
@@ -33,6 +33,10 @@ end
 set trip = "$&trip_v"
 let v1_start = trip_v/2
 set v1_end = "$&v1_start"
+
+* the plates restart where the last run left them. from 0 v their clamps pumped them up by
+* about 3 mv/us at tt with the storage held at the trip, and they dragged the gates with them
+set kick_end = 0
 
 * search on the available power in db for zero net current into the held storage. at each
 * power the stage-0 bias is first searched as in benches/pce_search.spice, in volts, because
@@ -73,6 +77,7 @@ while $count lt 8
   alterparam amp = $amp_v
   alterparam vgate = $gate_v
   alterparam v1init = $v1_end
+  alterparam vkick = $kick_end
   reset
   alter @vforce[pwl] = [ 0 $trip 1 $trip ]
   tran $tstep $tstop 0 $tstep
@@ -88,6 +93,7 @@ while $count lt 8
   let drift = 1e-3*(bias_late - bias_early)/$span
   set drift = "$&drift"
   set v1_end = "$&v1_late"
+  set kick_end = "$&kick_late"
   set bias_end = "$&bias_late"
   echo "sens step $count power $power dbm gate start $gate_v bias $bias_end drift $drift mv/us net $current ua"
 

@@ -342,6 +342,13 @@ proc agreement {} {
     # the equilibrium that it finds
     file delete [file join $folder pce.dat]
     set log [ngspice compare "[transistor_header "transistors at the compared point"]
+
+* the row allows 5 points, so the gates' drift is taken within 0.2 mv/us, a few millivolts
+* and at most about 0.15 points from the efficiency testbench's own bias; at ff_hot the drift
+* scatters by 0.05 mv/us from one start to the next, and 0.1 mv/us took six runs there
+.control
+set coarse_bias
+.endc
 [bench_body pce.sp]
 .end"]
     set measure [list [info nameofexecutable] [file join $root benches measure.tcl] pce rload=$rload \

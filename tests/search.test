@@ -114,6 +114,23 @@ test search-1.4 {first start at tt and with the replica 0.21 v higher} -body {
     }]
 } -result {-0.4100 -0.5780 {}}
 
+# drift e^(30 (veq - g)) times steeper below the equilibrium, so that false position keeps
+# landing on the flat side
+test search-1.5 {equilibrium at -0.36 v with a drift far steeper below it} -body {
+    check [run_case convex] {
+        bias_v -0.36 0.0011
+        bias_drift_mv_per_us 0 0.11
+    }
+} -result {}
+
+# on this toy the third run drifts by -0.197 mv/us, which the coarse tolerance takes and the
+# fine one would not
+test search-1.6 {coarse tolerance: drift within 0.2 mv/us, bias within 2 mv} -body {
+    set result [run_case coarse]
+    set drift [dict get $result figures bias_drift_mv_per_us]
+    list [check $result {bias_v -0.5 0.0021}] [expr {abs($drift) > 0.1 && abs($drift) < 0.2}]
+} -result {{} 1}
+
 # 100 uw delivered into the 180 ohm pins, read from pce.dat by the efficiency measurement
 test search-1.3 {delivered power within 0.05 db of -10 dbm} -body {
     set result [run_case deep]

@@ -1,5 +1,5 @@
 search case: from rest at 0.371 v to within 10 mv of -0.3 v at 2 /us takes 2.10 us
-.param pin_dbm=-10 rload=11000 rate=2e6 amp=0.5 veq=-0.3 vsg=0.651
+.param pin_dbm=-10 rload=11000 rate=2e6 amp=0.5 veq=-0.3 vsg=0.651 bend=0
 vstop stop 0 700n
 .include toy.spice
 rfilter bias biasavg 5k

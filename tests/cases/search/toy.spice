@@ -1,6 +1,6 @@
 * a resistive pin pair and four nodes with set dynamics in place of the rectifier: the gate
-* node g relaxes towards veq at rate, vstore rises at 2 mv/us, v1 falls at 1 mv/us and the
-* kick plates rise at 3 mv/us
+* node g relaxes towards veq at rate, faster below veq by exp(bend (veq - g)), vstore rises at 2
+* mv/us, v1 falls at 1 mv/us and the kick plates rise at 3 mv/us
 
 vemf emf 0 sin(0 {amp} 900meg)
 rsource emf rfp_ext 50
@@ -9,7 +9,7 @@ rpin rfp 0 180
 vinn 0 rfn 0
 
 cgate g 0 1p
-bgate 0 g i=1p*{rate}*({veq} - v(g))
+bgate 0 g i=1p*{rate}*({veq} - v(g))*exp({bend}*({veq} - v(g)))
 bbias bias 0 v=v(g)
 cstore vstore 0 10p
 istore 0 vstore 20n

@@ -10,7 +10,7 @@ bgate 0 g i=1p*1e6*({veq} - v(g))
 bbias bias 0 v=v(g)
 cv1 v1 0 10p
 rv1 v1 0 1g
-.param v1init=0 vgate=0
+.param v1init=0 vgate=0 vkick=0
 ckick kick 0 10p
 ikick kick 0 20n
-.ic v(v1)={v1init} v(g)={vgate} v(kick)=0
+.ic v(v1)={v1init} v(g)={vgate} v(kick)={vkick}

@@ -1,0 +1,10 @@
+search case: the coarse tolerance of the model's compared point, 0.2 mv/us, or 2 mv from the equilibrium at -0.5 v
+.param pin_dbm=-10 rload=11000 rate=1e5 amp=0.5 veq=-0.5 vsg=0.651 bend=0
+vstop stop 0 700n
+.include toy.spice
+.include benches/pce_start.spice
+.control
+set coarse_bias
+.endc
+.include benches/pce_search.spice
+.end
