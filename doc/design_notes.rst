@@ -322,7 +322,7 @@ Bias settling from rest
    bias_settle (signoff/rectifier.toml, rectifier alone) runs the efficiency search at -10 dBm delivered into 11 kOhm, then starts again with the carrier on, VSTORE and V1 at the testbench's first estimates and the stage-0 gates at V1, where the pull-ups park them without a carrier. A 5 ns filter on the gates' mean keeps the carrier out of ngspice's stop condition, which ends the run once the mean is within 10 mV of the equilibrium. The run is 11 us at most, and where the gates have not arrived, 11 us is printed as a lower bound, so that the 10 us goal reads as unmet. At 10 ps the gates had reached 0.013 V at tt, 0.171 V at ss_cold and -0.127 V at ff_hot after 11 us, from 0.371 V towards -0.446, -0.618 and -0.345 V, so the stretch row reads 11 us, unmet, at every corner. At reltol 1e-5 the equilibrium at tt is -0.375 V and the gates again have not arrived after 11 us. Run: `signoff sim signoff/rectifier.toml bias_settle --corner tt,ss_cold,ff_hot`.
 
 Sensitivity with the bias at its equilibrium
-   sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. The search stops after 8 runs. With the storage held, the drift read from one start scatters by several mV/us, so the bias counts as found within 4 mV/us or where the line to the last opposite drift crosses zero within 3 mV, which moves the net current by about 0.3 uA at tt. Where, before any positive current, the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
+   sens finds the rising trip on the trip testbench's ramp without RF (PG crossing VSTORE/2), then holds VSTORE there through the tester's 100 Ohm and steps the available power of the 50 Ohm source for zero net current into the held storage, with VOUT open and VDDT grounded. At each power the stage-0 bias is searched first, in volts, because with the storage held its equilibrium does not follow the swing, and a power step is taken only from a run whose bias was found. Every run restarts V1 and the start kick's plates where the last one ended. The search stops after 8 runs. With the storage held, the drift read from one start scatters by several mV/us, so the bias counts as found within 4 mV/us or where the line to the last opposite drift crosses zero within 3 mV, which moves the net current by about 0.3 uA at tt. Where, before any positive current, the net current is negative at two powers and falls as the power rises, there is no zero above them, and the higher power is printed as sens_dbm with a line that calls it a lower bound.
 
 CPU time of the bias search
    The delivered-power search alone took one or two 532 ns runs at -10 dBm. With the bias searched in the same runs, a point takes 4 to 6 runs at the harvester's corners (600 ns each after the first), 4 to 10 on the rectifier alone, and the -14 dBm point more than 12 of its 20 ps runs. At the 150 CPU-seconds per carrier microsecond that the clean-clone CI run gave for the extracted core at 10 ps, a 6-run point costs about 9 minutes, close to the 10-minute limit of a run, and the five efficiency runs of signoff/harvester.toml about three times their earlier 10.6 minutes. bias_settle adds up to 11 us of the rectifier alone after its search, and sens a slow ramp and 5 to 8 runs of the whole harvester. Figures: `rusage totalcputime` of the runs above, on this machine shared with other work, so elapsed time and CPU time differ.
@@ -407,7 +407,7 @@ The fit (model/fit.tcl) is made at each corner from the transistors of that corn
 
 The forward laws are fitted to the loaded runs first. The inverse of the forward current, 1/ISC + exp(VSTORE/VN) exp(-VOC/VN)/ISC, is a sum of two powers of P, which a first guess fits in each half of the powers alone and Gauss-Newton then refines on the current. The reverse term starts from the current that each level needs from that fit, and all six parameters are then fitted together on the four loaded currents and the two levels, which they meet exactly. A trip run on the ramp of the trip testbench gives the trips, where PG crosses VSTORE/2, and IQ, the mean of the forcing current at 0.9 V on the way up and on the way down, where the ramp's capacitive current cancels.
 
-The model testbench runs the efficiency testbench at -10 dBm into 11 kOhm on the transistors first, its delivered-power and bias searches included, then the fit, and then the model at the power that the search reached. It prints eff_error_pp with both efficiencies. It then finds the model's sensitivity, the available power at which the fitted model's no-load level equals the fitted rising trip, by bisection on the fitted equations (fit::sensitivity), and runs the model there with no load. The transistors' no-load level at that power comes from held runs 30 mV below and above the trip, with more runs where those two do not bracket zero current. The testbench prints noload_error_mv, the magnitude of the difference, with both levels (noload_model_v, noload_transistor_v), the sensitivity (sens_dbm) and the fitted parameters. The project row model_noload holds noload_error_mv to 30 mV at every corner. The coldstart testbench fits again at tt and runs the model from empty storage at the available power and storage of its row for 300 ms. It prints t_pg_ms, the time at which PG passes VSTORE/2, and keeps the record (VSTORE and PG against time) as coldstart.dat in its run folder. It prints pg_rose, 1 or 0, and vstore_end_v, VSTORE at the end of the record. Where PG has not risen within the record, it also says so on a line of its own and prints the record's length as t_pg_ms, a lower bound. Each testbench prints ngspice_s, the sum of the run times that its ngspice runs logged, and writes the same sum in ngspice's form to run.log in its run folder. signoff keeps a command's output in command.log, which benches/cputime.tcl does not read, so without this line the two testbenches would be missing from the simulation time.
+The model testbench runs the efficiency testbench at -10 dBm into 11 kOhm on the transistors first, its delivered-power and bias searches included with the gates' drift taken within 0.2 mV/us instead of 0.1, then the fit, and then the model at the power that the search reached. It prints eff_error_pp with both efficiencies. It then finds the model's sensitivity, the available power at which the fitted model's no-load level equals the fitted rising trip, by bisection on the fitted equations (fit::sensitivity), and runs the model there with no load. The transistors' no-load level at that power comes from held runs 30 mV below and above the trip, with more runs where those two do not bracket zero current. The testbench prints noload_error_mv, the magnitude of the difference, with both levels (noload_model_v, noload_transistor_v), the sensitivity (sens_dbm) and the fitted parameters. The project row model_noload holds noload_error_mv to 30 mV at every corner. The coldstart testbench fits again at tt and runs the model from empty storage at the available power and storage of its row for 300 ms. It prints t_pg_ms, the time at which PG passes VSTORE/2, and keeps the record (VSTORE and PG against time) as coldstart.dat in its run folder. It prints pg_rose, 1 or 0, and vstore_end_v, VSTORE at the end of the record. Where PG has not risen within the record, it also says so on a line of its own and prints the record's length as t_pg_ms, a lower bound. Each testbench prints ngspice_s, the sum of the run times that its ngspice runs logged, and writes the same sum in ngspice's form to run.log in its run folder. signoff keeps a command's output in command.log, which benches/cputime.tcl does not read, so without this line the two testbenches would be missing from the simulation time.
 
 The model testbench at each corner (`signoff sim signoff/harvester.toml model --corner tt`, and the same for ss_cold and ff_hot, on the extracted core with the efficiency testbenches' bias search) gave:
 

@@ -236,10 +236,14 @@ proc held_level {prefix available_dbm first step} {
     fail "no two of six held runs bracket the no-load level at $available_dbm dBm available: $level (runs $runs)"
 }
 
-# the trip testbench's ramp and circuit, measured in the deck
+# the trip testbench's ramp and circuit, measured in the deck, with the rectifier put back so that
+# the quiescent current is the whole chip's
 proc trip_run {} {
     set log [ngspice trip "[transistor_header "trips and quiescent current on a slow ramp without rf"]
 [bench_body trip.sp]
+xrect rfp rfn vstore v1 clamp 0 rectifier
+rrfp rfp 0 1
+rrfn rfn 0 1
 bhalf half 0 v=v(vstore)/2
 
 .control
