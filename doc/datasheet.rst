@@ -90,7 +90,7 @@ Below its knee the limiter draws only its own bias. Above its own threshold the 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit d4df042 and again of 4676541, with the same figures. Efficiency figures are taken with the stage-0 bias at its own equilibrium, which the testbench searches at each corner. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. The limit column is the specification's unless marked (project) or (stretch).
+Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit 71940d6. Efficiency figures are taken with the stage-0 bias at its own equilibrium, which the testbench searches at each corner. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. Extracted detector means the same without the rectifier, which the trip testbench leaves out. The limit column is the specification's unless marked (project) or (stretch).
 
 .. list-table::
    :header-rows: 1
@@ -106,24 +106,24 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - testbench, view
    * - efficiency
      - −10 dBm delivered, 11 kOhm
-     - 44.8
-     - 54.3
-     - 58.7
+     - 45.4
+     - 54.8
+     - 59.0
      - %
      - at least 30
      - pce, extracted core
    * - VRECT
      - −10 dBm delivered, 11 kOhm
-     - 0.702
-     - 0.774
-     - 0.805
+     - 0.707
+     - 0.780
+     - 0.806
      - V
      - at least 0.56
      - pce, extracted core
    * - efficiency
      - −8 dBm delivered, 11 kOhm, tt
      -
-     - 63.3
+     - 63.4
      -
      - %
      - at least 55 (stretch)
@@ -131,16 +131,16 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - VRECT
      - −14 dBm delivered, 100 kOhm, tt
      -
-     - 1.13
+     - 1.10
      -
      - V
      - at least 0.80 (stretch)
      - pce, extracted core
    * - RF on to PG rising
-     - −10 dBm available, 10 pF from 0.9 V, no load
-     - 0.22
-     - 0.57
-     - 1.46
+     - −10 dBm available, 10 pF held at 0.9 V with RF off until the carrier starts, no load
+     - 0.339
+     - 0.375
+     - 0.375
      - us
      - at most 2
      - pgtime, extracted core
@@ -155,47 +155,47 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - rising trip
      - 10 V/ms ramp, no RF
      - 1.147
-     - 1.228
-     - 1.297
+     - 1.229
+     - 1.296
      - V
      - 1.00 to 1.50
-     - trip, extracted core
+     - trip, extracted detector
    * - falling trip
      - 10 V/ms ramp, no RF
      - 0.975
-     - 1.059
+     - 1.060
      - 1.131
      - V
      -
-     - trip, extracted core
+     - trip, extracted detector
    * - hysteresis
      - 10 V/ms ramp, no RF
-     - 165.7
-     - 169.4
-     - 171.9
+     - 165.0
+     - 168.7
+     - 171.6
      - mV
      - 80 to 300
-     - trip, extracted core
+     - trip, extracted detector
    * - rising trip with mismatch
      - 10 V/ms ramp, no RF, 30 samples a corner
      - 1.122
      -
-     - 1.337
+     - 1.332
      - V
      - 1.00 to 1.50
-     - trip, extracted core
+     - trip, extracted detector
    * - hysteresis with mismatch
      - 10 V/ms ramp, no RF, 30 samples a corner
-     - 144.1
+     - 154.3
      -
-     - 183.7
+     - 181.1
      - mV
      - 80 to 300
-     - trip, extracted core
+     - trip, extracted detector
    * - quiescent current
      - VSTORE 0.9 V after a rising ramp, RF off, tt
      -
-     - 0.059
+     - 0.061
      -
      - uA
      - at most 1
@@ -204,7 +204,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - as above, ff_hot
      -
      -
-     - 0.18
+     - 0.19
      - uA
      - at most 3
      - iq, extracted core
@@ -212,23 +212,23 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - RF off, ff_hot
      -
      -
-     - 2.46
+     - 2.55
      - uA
      - at most 3 (project)
      - iq, extracted core
    * - own current at 1.45 V after the carrier
      - 10 us after −10 dBm available stops, stage-0 bias pumped
      - 1.24
-     - 1.81
-     - 2.91
+     - 1.86
+     - 2.77
      - uA
      - at most 3 (project)
      - iq, extracted core
    * - sensitivity
      - available power at which VSTORE with no load settles at the rising trip
-     - −10.56
-     - −10.39
-     - −9.98
+     - −12.60
+     - −11.47
+     - −10.28
      - dBm
      - at most −12 (project), unmet
      - sens, extracted core
@@ -257,7 +257,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - at least 1.62
      - startup, extracted core
    * - PG cycles
-     - 100 pF from 0.9 V, 20 kOhm sensor, 6 us of −10 dBm available
+     - 100 pF held at 0.9 V with RF off until the carrier starts, 20 kOhm sensor, 6 us of −10 dBm available
      - 2
      - 2
      - 2
@@ -283,16 +283,16 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
    * - highest VSTORE
      - 0 dBm available, 10 pF, no load, after start-up
      - 1.648
-     - 1.703
-     - 1.703
+     - 1.702
+     - 1.702
      - V
      - at most 1.8 (project)
      - limit, extracted core
    * - highest gate voltage of a rectifier device
      - 0 dBm available, whole run
      - 1.851
-     - 1.943
-     - 1.943
+     - 1.941
+     - 1.941
      - V
      - at most 1.95 (project)
      - limit, extracted core
@@ -306,30 +306,30 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - limloop, schematic (limiter alone)
    * - model efficiency error
      - −10 dBm delivered, 11 kOhm
-     - 0.19
-     - 0.19
-     - 1.66
+     - 0.33
+     - 0.33
+     - 1.60
      - points
      - at most 5
      - model, model against extracted core
    * - test-mode rising-trip error
      - ramp started 0.2 us after release
-     - 2.8
-     - 3.9
-     - 3.9
+     - 2.7
+     - 3.8
+     - 3.8
      - mV
      - at most 10
      - testmode, extracted core with the sequencer
    * - test-mode falling-trip error
      - ramp started 0.2 us after release
      - 1.5
-     - 1.8
-     - 1.8
+     - 1.9
+     - 1.9
      - mV
      - at most 10
      - testmode, extracted core with the sequencer
 
-At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, drawn cells from their extraction, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.081 to 1.434 V and the hysteresis is at least 127 mV. The own current at 1.45 V with RF off is 3.09 uA at fs 85 C, over the 3 uA of the fast hot corner, and 10 us after a −10 dBm carrier stops it is 3.79 uA at ff −40 C and 111.7 uA at fs 85 C, where the stage-0 park path does not fire. Both are open items.
+At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, drawn cells from their extraction, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.081 to 1.415 V and the hysteresis is at least 139 mV. RF on to PG rising from the chip at rest is 0.29 us at ss 85 C and 1.09 us at ff −40 C. The own current at 1.45 V with RF off is 3.09 uA at fs 85 C, over the 3 uA of the fast hot corner, and 10 us after a −10 dBm carrier stops it is 3.36 uA there, for the same reason. Both are open items.
 
 .. list-table:: Sequencer, sky130_fd_sc_hd at 10 MHz
    :header-rows: 1
@@ -392,7 +392,7 @@ Application information
 -----------------------
 
 Carrier pauses and sensitivity
-   When the reader pauses, the stage-0 bias would keep the rectifier's stack conducting from the storage. A detector on stage 1's swing kicks the park path at the carrier's end, which returns the bias to V1 within about 0.5 us, so 10 us after the carrier stops the chip draws at most 2.91 uA from 1.45 V at the three corners (1.81 uA at tt). The tag wakes only where the storage with no load settles above the rising trip: −10.4 dBm available at tt, −10.0 dBm at ss_cold and −10.6 dBm at ff_hot through the network of the testbenches. Below that power PG does not rise, whatever the storage.
+   When the reader pauses, the stage-0 bias would keep the rectifier's stack conducting from the storage. A detector on stage 1's swing kicks the park path at the carrier's end, which returns the bias to V1 within about 0.5 us, so 10 us after the carrier stops the chip draws at most 2.77 uA from 1.45 V at the three corners (1.86 uA at tt). The tag wakes only where the storage with no load settles above the rising trip: −11.5 dBm available at tt, −12.6 dBm at ss_cold and −10.3 dBm at ff_hot through the network of the testbenches. Below that power PG does not rise, whatever the storage.
 
 Storage sizing
    The sensor runs from the charge that the storage gives up between the two trips, so the storage capacitor must hold the sensor's whole active period within the hysteresis. The switch's turn-on charge and the charge into CVOUT take at most a quarter of the hysteresis (see below), which leaves three quarters for the sensor::
@@ -505,8 +505,8 @@ The drawn core is the rectifier (both stages, the stage-0 bias network, the RF c
      - extracted wiring capacitance
      - DRC and LVS
    * - rectifier
-     - 13,253 um²
-     - 1,040 fF
+     - 15,405 um²
+     - 1,276 fF
      - clean, match
    * - detector
      - 2,644 um²
@@ -522,7 +522,7 @@ The drawn core is the rectifier (both stages, the stage-0 bias network, the RF c
 Verification status
 -------------------
 
-Every row of the specification is met in the clean-clone run named under Electrical characteristics. Four of the five planted faults are caught by the row aimed at them: the detector's hysteresis switch on PG, the stage-0 park path left out, the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout. Stage 2's PMOS gates on their own stage's nodes is not caught any more, because the model fitted to the faulty transistors reaches PG in about 92 ms, under the 100 ms of the cold-start row. The following project rows are open: the sensitivity (−10.0 to −10.6 dBm against −12 dBm), the efficiency goal of 55% at tt (54.3%), and the own currents at fs 85 C and ff −40 C given under Electrical characteristics. The following were not run and are not covered by this datasheet:
+Every row of the specification is met in the clean-clone run named under Electrical characteristics. Each of the six planted faults is caught by the row aimed at it: the detector's hysteresis switch on PG, the stage-0 park path left out, the start kick left out (RF on to PG 2.32 us at ss_cold), stage 2's PMOS gates on their own stage's nodes (the model fitted to the faulty transistors reaches PG in 132.8 ms, over the 100 ms of the cold-start row), the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout. The following project rows are open: the sensitivity at tt and ff_hot (−11.5 and −10.3 dBm against −12 dBm), the efficiency goal of 55% at tt (54.8%), and the own currents at fs 85 C given above. The following were not run and are not covered by this datasheet:
 
 * the efficiency and limiter testbenches at the temperature crossings
 * mismatch of the limiter and the level shifter
@@ -531,4 +531,4 @@ Every row of the specification is met in the clean-clone run named under Electri
 * the cold start on transistors at 1 uF (the model's cold start is compared with the transistors only through its fit, the efficiency at −10 dBm and the no-load level at its sensitivity)
 * a gate-level simulation of the routed sequencer
 
-The stage-0 bias settles where a few nanoamperes balance, so its simulated level depends on the simulator's tolerance; the efficiency testbenches use reltol 1e-5, at which 10 and 5 ps steps agree, and a level within about 0.15 V of the one used here cannot be ruled out (design notes). The highest gate voltage of the rectifier at 0 dBm and tt is 1.943 V, 7 mV inside the project's limit of 1.95 V. At +5 dBm available it reaches 2.10 V, so that power is outside the rated range.
+The stage-0 bias settles where a few nanoamperes balance, so its simulated level depends on the simulator's tolerance; the efficiency testbenches use reltol 1e-5, at which 10 and 5 ps steps agree, and a level within about 0.15 V of the one used here cannot be ruled out (design notes). The highest gate voltage of the rectifier at 0 dBm and tt is 1.941 V, 9 mV inside the project's limit of 1.95 V. At +5 dBm available it reaches 2.09 V, so that power is outside the rated range.

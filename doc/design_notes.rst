@@ -42,7 +42,10 @@ Stage-0 depth: couplers and leaks tried
    To bring the equilibrium up towards the best fixed bias, scratch copies of the extracted rectifier alone were run at tt as in the entry above (reltol 1e-5, 10 ps). Smaller stage-0 couplers moved the equilibrium down, not up: with 7 x 7 um the drift was -3.7 mV/us from -0.30 V and +1.7 mV/us from -0.45 V, and with 5.5 x 5.5 um it stayed negative down to -0.45 V. A resistor of 2 or 5 MOhm from each gate to V1, which would make the level a balance of tens of nanoamperes and so stiff against the solver, pulled the gates above ground (drift of +140 to +280 mV/us, 45 to 52%), and with a clamp pair four or eight times wider and 10 or 20 MOhm the gates still rose past -0.13 V, where the efficiency is 2 to 4 points lower. The pair in weak inversion cannot hold more than a few nanoamperes below ground at -10 dBm, so a leak strong enough to set the level also sets it too shallow. The coupler and the pair are left as they were; a stiffer stage-0 bias is the open design step (efficiency goal and sensitivity in signoff/pending).
 
 Reverse conduction at the trip with the bias at its equilibrium
-   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. These figures were taken at the default reltol. With the search at reltol 1e-5 the gates settle at -0.465 V at tt, -0.627 V at ss_cold and -0.312 V at ff_hot with the storage held at the trip, and sens reads -10.39, -9.98 and -10.56 dBm, against the row's -12 dBm. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`.
+   With VSTORE held at the rising trip (1.2285 V at tt) and the carrier at -12 dBm available, the stage-0 gates settle near -0.76 V, and the harvester takes 7.1 uA from the storage instead of giving current to it. At -10 dBm, with the gates again at their equilibrium, it takes 10.4 uA: the larger swing pumps the gates as deep, and the stacked PMOS conduct backwards, as after the carrier stops (design review R18). At ss_cold (trip 1.2967 V) the gates settle near -0.95 V and the storage loses 0.8 uA at -12 dBm and 1.0 uA at -11.2 dBm, a difference within the scatter of the bias. So with the bias in its own steady state the storage does not reach the trip without load at these powers, and the sensitivity row is missed: sens prints lower bounds of -10 dBm at tt and -11.18 dBm at ss_cold. At ff_hot (trip 1.1471 V) the net current is +2.16 uA at -10 dBm and -0.58 to -0.64 uA at -10.08 to -10.15 dBm, so the sensitivity lies near -10.02 dBm, but the search ran out of its 8 runs before its step fell below 0.02 dB and printed no figure. The pgtime and harvest testbenches start the bias from rest and last a few microseconds, in which the gates move by less than 0.4 V (bias_settle), so they do not see this. These figures were taken at the default reltol. With the search at reltol 1e-5 the gates settle at -0.465 V at tt, -0.627 V at ss_cold and -0.312 V at ff_hot with the storage held at the trip, and sens reads -10.39, -9.98 and -10.56 dBm, against the row's -12 dBm. Run: `signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`, before the start kick (Sensitivity with the start kick, below, has the present figures).
+
+Sensitivity with the start kick
+   With the start kick drawn, sens started the kick's plates at 0 V in every run. With the storage held at the trip their clamps pumped them up by about 3 mV/us at tt and 20 mV/us at ff_hot, and through the 1.25 pF plate capacitors they dragged the gates with them (+16 mV/us at ff_hot). At ff_hot the search climbed to +0.3 V and printed no figure after 8 runs (clean-clone run on cc1ee47). Every run now restarts the plates where the last one left them, and their drift then matches the gates' within 0.07 mV/us. With the storage held at the trip the gates settle at -0.29 V at tt, -0.22 V at ss_cold and -0.31 V at ff_hot, shallower than the -0.47 to -0.63 V read before the start kick, and sens reads -11.47, -12.60 and -10.28 dBm (`signoff sim signoff/harvester.toml sens --corner tt,ss_cold,ff_hot`, extracted core). The row's -12 dBm is met at ss_cold only.
 
 Where the power goes at high load
    At -10 dBm delivered at tt (extracted core, 10 ps, bias at its searched equilibrium) VSTORE sits at 1.37 V into 47 kOhm and 1.53 V into 100 kOhm, and the efficiency is 39.9% and 23.5%. The conduction power of each rectifier device (channel and junctions, from the current at every terminal over the last 20 carrier cycles) is given below as a share of the delivered power (100.1 and 100.2 uW). Into 47 kOhm the gates settle at -0.375 V, and the four PMOS take 46.7%, more than the load: their gates sit far below their sources, so they conduct backwards over part of each cycle. Into 100 kOhm the gates settle at +0.094 V, which nearly turns off the stage-1 PMOS, and the stage-2 PMOS take 55.1%, since their gates follow stage 1's nodes down to ground while VSTORE stands at 1.53 V. The stage-0 pair and the pull-ups take a few nanowatts, the RF clamp at most 0.07 uW. The rest is the other blocks' current from VSTORE. Runs: scratch copies of the pce testbench at rload 47000 and 100000 with a 0 V sense source on every terminal of the rectifier's devices, searched and then rerun once at the level found (plain ngspice on signoff's header for tt).
@@ -266,6 +269,8 @@ Stage-0 start kick
 
    The final circuit read, in the same runs: PG 0.35 us after RF on at tt, 0.42 us at ss_cold, 0.30 us at ff_hot, 0.28 us at ss 85 C, 0.49 us at sf -40 C, 0.79 us at ff -40 C (0.93 us with resistors and capacitors low); efficiency at a fixed emf and bias start 53.70, 45.07 and 55.15% at tt, ss_cold and ff_hot against 53.71, 45.04 and 55.12% without the kick, with the gates within 3 mV of where they settle without it; gate stress at 0 dBm 1.943 V at tt as before, still set by stage 2's devices; iq at ff_hot 0.186 uA and own current at 1.45 V 2.466 uA, against 0.184 and 2.462 uA; own current 10 us after the carrier 2.76, 1.85 and 1.24 uA at ff_hot, tt and ss_cold with the kick's nodes started low, against 2.72, 1.89 and 1.06 uA without the kick.
 
+   The drawn circuit, in the clean-clone run on 71940d6: PG 0.375, 0.362 and 0.339 us after RF on at tt, ss_cold and ff_hot, 0.288 us at ss 85 C and 1.095 us at ff -40 C (resistors and capacitors low); 2 PG cycles from 0.9 V at rest at every corner and 3 from empty at tt; efficiency 54.82, 45.42 and 58.97%; gate stress at 0 dBm 1.941 V at tt; iq at ff_hot 0.188 uA and own current at 1.45 V 2.55 uA; own current 10 us after the carrier 2.77, 1.86 and 1.24 uA at ff_hot, tt and ss_cold. With the start kick left out (tests/faults/start_kick_removed.patch) PG came 2.32 us after RF on at ss_cold.
+
 Testbenches
 -----------
 
@@ -308,6 +313,24 @@ Stage-0 bias in its own steady state
 
 Bias search over the time-outs
    With the start kick in place, the project's CI run failed: the model testbench at ss_cold passed its 15-minute time-out. Its compared point runs the efficiency search, which at ss_cold took 13 runs (1104 s logged in a local clean-clone run on d5922d4 that shared the machine with other runs). The search started the stage-0 gates at minus 0.85 of the pin half-swing, -0.34 V at -10 dBm, 235 mV shallower than their equilibrium at ss_cold (-0.575 V). On that side the drift is flat (-2.4 to -1.3 mV/us over 150 mV), so its secant overstepped to -0.643 V (+5.7 mV/us), and the Illinois steps, with amplitude changes that move the start in proportion, took eight more runs. At tt two runs 1.4 mV apart drifted alike and their secant took the full 0.15 V step. The search now starts the gates at -0.41 V at -10 dBm, 8 mV deeper for each dB more, moved by 0.8 of the shift of a replica PMOS (stage 1's 40/0.2 at 1 uA, in the testbench) from the 0.651 V source-gate voltage that it reads at tt: it reads 0.861 V at ss_cold and 0.468 V at ff_hot, where the equilibrium lies 0.185 V deeper and 0.145 V shallower. No secant is taken flatter than 0.02 mV/us per mV, and the first amplitude takes 0.65 of the available power as delivered instead of 0.7. Runs and logged time (`signoff sim signoff/harvester.toml pce --corner tt`, and at ss_cold and ff_hot with `--at pin_dbm=-10 --at rload=11000`, extracted core; before, the run on d5922d4): -10 dBm at tt 2 runs, 168 s (6, 550 s); ss_cold 2 runs, 147 s (13, 1104 s); ff_hot 6 runs, 417 s (4, 351 s); -8 dBm 5 runs, 382 s (3, 282 s); -14 dBm 3 runs, 253 s (5, 463 s). The efficiency read 54.82% at tt (54.68%), 45.42% at ss_cold (45.44%) and 58.97% at ff_hot (58.98%). The rectifier alone now takes 1 to 3 runs (`signoff sim signoff/rectifier.toml pce_rectifier --corner tt,ss_cold,ff_hot`). At ff_hot the drift scatters by about 0.05 mV/us between starts 2 mV apart, and the search there still takes 4 to 6 runs.
+
+CI over its time budget
+   The clean-clone run of `.ci/run` on cc1ee47 passed, but took 54 minutes on 8 cores with 240 CPU-minutes (user and system time of the process tree) and 226.6 logged simulation minutes, against the project's 180. The model testbench at ff_hot logged 805 s, the bias_settle runs 458 to 571 s, sens at ff_hot 612 s without a figure, and coldstart under the stage-2 fault passed its 10-minute time-out. The changes, each run once with `signoff sim` on the extracted core before the next CI run:
+
+   * pgtime stops its record once PG passes 1 V, above VSTORE/2 at every trip. A run at tt logged 35 s instead of 208 s, with the same figures (0.375, 0.362 and 0.339 us at tt, ss_cold and ff_hot).
+   * The trip testbench leaves out the rectifier, whose extracted devices doubled the cost of every run while its nanoamperes move VSTORE through the tester's 100 Ohm by microvolts. At tt a run logged 4.4 s instead of 9.6 s, and the trips moved from 1.22848 to 1.22855 V and from 1.05874 to 1.05987 V (plain ngspice on a copy of the run). The model's own trip run puts the rectifier back, so that its IQ stays the whole chip's.
+   * The model testbench takes the gates' drift at its compared point within 0.2 mV/us. At ff_hot the compared point took 3 runs (209 s) instead of 6 (508 s), and eff_error_pp read 1.596 instead of 1.633 points.
+   * Inside the bracket the bias search weights an end that stays by Anderson and Bjorck's factor instead of a half. On a toy whose drift is e^1.5 times steeper 50 mV below its equilibrium than above (tests/search.test) both take 10 runs.
+   * sens restarts the start kick's plates where the last run left them (Sensitivity with the start kick, Rectifier). At ff_hot it found a figure in 5 runs (370 s).
+   * bias_settle, a stretch row that read 11 us, unmet, at every corner, runs at tt only.
+   * coldstart's time-out is the wall time of its eleven ngspice runs, 15 minutes, as for the model testbench. Alone at tt it logged 490 s.
+
+   The clean-clone run on 71940d6 logged 176.1 simulation minutes (README, Simulation time). Without the rectifier the trip testbench's mismatch samples draw other values for the detector's devices, so the mismatch figures moved: the least hysteresis at ss_cold went from 141.4 to 154.3 mV and the highest rising trip from 1.316 to 1.332 V, with every sample inside the specification's range.
+
+   Tried and not taken: a 30 ps step in bias_settle's run from rest saved nothing (570, 504 and 573 s against 571, 458 and 556 s), because the error control sets its steps. Saving only the vectors that a deck reads cut 4.5% from a run of the efficiency search and 7% from a trip run. The trip testbench at 50 ns ran 2.7 times faster but moved the rising trip by -6 mV and the hysteresis by -8 mV at tt, and at 30 ns the falling trip moved by +4.5 mV. At 10 ns the rising trip agreed with 20 ns and the falling trip moved by 2.6 mV, so 20 ns stays.
+
+Test-mode unit test in a path with capitals
+   tests/testmode.test named the compiled sequencer by the project's absolute path in the deck. ngspice lowers the case of a deck's text, so in a clone whose path had capitals d_cosim found no sequencer, the two cases with set trips printed no figures, and a later case waited with no CPU time until it was killed (clean-clone run on 71940d6). The test now copies the sequencer into each run folder and names it from there, as signoff does for the testmode testbench, and cuts an ngspice run off after 300 s.
 
 Tolerance of the bias search
    Near the equilibrium at tt the efficiency moves by about 0.027 points per millivolt of bias (52.7% at -0.42 V and 51.9% at -0.45 V at fixed emf, design review R17), and the drift by 0.15 to 0.33 mV/us per millivolt (harvester at tt, steps of the search above). A drift within 0.1 mV/us then leaves the bias within 0.7 mV of its equilibrium, and the 1 mV line within 1 mV, 0.02 and 0.03 points. At ss_cold the drift changes faster with the level (about 0.7 mV/us per mV on the rectifier alone). A 3 us record on the rectifier alone from a start 3 mV off the equilibrium at tt (the first version of the search, below) moved the bias by 1.1 mV and kept the efficiency within 51.94 to 52.01%. Run: plain ngspice on a copy of the pce_rectifier run folder at tt.
@@ -513,7 +536,7 @@ Reverse conduction's e-fold voltage
    VR was set on the held runs at tt with the earlier forward form. Fitted through -15 and -11 dBm available, the model read the level at -13 dBm 5 mV high with VR at 50 mV and 14 mV high with 100 mV, and with 200 mV it could not meet both levels. Fitting VR to the held currents as well, by golden section between 20 and 300 mV on the exact fit, gave 190 to 225 mV at the three corners and left the levels at the sensitivity as they were, but at tt it turned VOC downwards with power (voc_slope -0.99 V), so the no-load level fell above -8 dBm. VR stays fixed at 50 mV. The model's current therefore falls more steeply near its level than the transistors' (about 690 uA/V against 140 uA/V at tt, -12 dBm and 40 mV under the level), which shortens the last part of a cold start.
 
 Stage-2 gate fault and the stage-0 bias
-   With the planted fault on stage 2's gates and the stage-0 gates started at the efficiency testbench's first estimate, the transistors' no-load level was 1.32 V at -12 dBm available and 1.04 V at -14 dBm. Held runs at -10 dBm on the fault's extracted netlist, made by hand, gave 34 uA at 0.6 V, 22 uA at 0.9 V, 14 uA at 1.1 V and 10 uA at 1.2 V, so the faulty rectifier charged 1 uF past the rising trip in about 50 ms, and the model fitted from those runs reached PG at 47.8 ms (`signoff run signoff/harvester.toml --only faults`). The cold_start row did not catch the fault then. The earlier model had caught it only because its loaded fit put VOC at 0.99 V at the cold start's power, far under the transistors' own no-load level. With the gates at the level found by the bias search (`signoff sim signoff/harvester.toml coldstart --corner tt` on a copy with the fault applied), the faulty rectifier is weaker, the fitted VOC at PREF is 0.76 V and the model reaches PG at 155.9 ms against 29.4 ms without the fault, so the row fails and the fault is caught. The catch therefore depends on the stage-0 bias, and a shallower bias can bring the fault's cold start back under 100 ms.
+   With the planted fault on stage 2's gates and the stage-0 gates started at the efficiency testbench's first estimate, the transistors' no-load level was 1.32 V at -12 dBm available and 1.04 V at -14 dBm. Held runs at -10 dBm on the fault's extracted netlist, made by hand, gave 34 uA at 0.6 V, 22 uA at 0.9 V, 14 uA at 1.1 V and 10 uA at 1.2 V, so the faulty rectifier charged 1 uF past the rising trip in about 50 ms, and the model fitted from those runs reached PG at 47.8 ms (`signoff run signoff/harvester.toml --only faults`). The cold_start row did not catch the fault then. The earlier model had caught it only because its loaded fit put VOC at 0.99 V at the cold start's power, far under the transistors' own no-load level. With the gates at the level found by the bias search (`signoff sim signoff/harvester.toml coldstart --corner tt` on a copy with the fault applied), the faulty rectifier is weaker, the fitted VOC at PREF is 0.76 V and the model reaches PG at 155.9 ms against 29.4 ms without the fault, so the row fails and the fault is caught. The catch therefore depends on the stage-0 bias, and a shallower bias can bring the fault's cold start back under 100 ms. With the bias searched at reltol 1e-5 the model under the fault reached PG in 91.8 ms, and the fault stood as a listed miss. With the start kick drawn and the fit's bias search started from the replica PMOS (Bias search over the time-outs, Testbenches), the clean-clone run on 71940d6 read 132.8 ms under the fault and 29.3 ms without it, so the row catches the fault again. Its coldstart logged 687 s there, over the 10 minutes that a run should take, because its first fit point's search took 7 runs against 5 without the fault.
 
 A bias search in every fit run
    With the stage-0 bias search of benches/bias_search.spice in every fit run, each search took 3 to 9 steps of 700 ns. The first three loaded runs took 9, 6 and 8 steps and 471 s at tt, and the first four 7, 3, 5 and 6 steps and 426 s at ss_cold, so the fit alone would have passed the testbench's 10 minutes. Only one search is now made, and every other fit run starts its gates at the level that it found. Scaled with the amplitude, that start left the runs at -8 dBm drifting by 91 and 102 mV/us at tt, while the same level unscaled leaves every fit run within 8.4 mV/us there. A held run with the gates at -0.43 V took 59 to 74 s for 700 ns, against 38 s at -0.2 V, so held runs keep the 300 ns record of the first cut, which takes about 7 s.

@@ -8,15 +8,18 @@ set sequencer [file join $root build rtl sequencer.vvp]
 set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $temporary testmode-test-[pid]]
 
-# the decks run the bench's own tester and reading files; $ROOT is filled in as signoff does
+# the decks run the bench's own tester and reading files. ngspice lowers the case of a deck's
+# text, so the compiled sequencer is copied into the run folder and named from there, as signoff
+# does, and a project path with capitals still works
 proc run_case {name} {
-    global root cases work
+    global root cases work sequencer
     set folder [file join $work $name]
     file mkdir $folder
     file copy -force [file join $cases $name.sp] [file join $folder deck.sp]
     file copy -force [file join $root benches testmode_read.spice] $folder
+    file copy -force $sequencer [file join $folder sequencer.vvp]
     set channel [open [file join $root benches testmode_tester.spice]]
-    set tester [string map [list {$ROOT} $root] [read $channel]]
+    set tester [string map [list {$ROOT/build/rtl/sequencer.vvp} ./sequencer.vvp] [read $channel]]
     close $channel
     set channel [open [file join $folder testmode_tester.spice] w]
     puts -nonewline $channel $tester
@@ -28,7 +31,8 @@ proc run_case {name} {
     set ::env(SPICE_USERINIT_DIR) $folder
     set here [pwd]
     cd $folder
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
+    # ngspice waits for ever on a sequencer that d_cosim could not start, so a run is cut off
+    set code [catch {exec timeout 300 ngspice -b deck.sp 2>@1} output]
     cd $here
     set figures {}
     foreach line [split $output \n] {

@@ -16,88 +16,91 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit d4df042, and again on 4676541, which adds the sensitivity testbench to `make sim`, with every figure the same. The rectifier and detector configurations end in SIGNOFF PASS. The harvester and crossings configurations end in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending` (the efficiency goal and the sensitivity, the own currents at fs 85 C and ff -40 C, and the stage-2 fault, which is no longer caught). The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit 71940d6. The rectifier and detector configurations end in SIGNOFF PASS and the crossings configuration in SIGNOFF OPEN. The harvester configuration ended in SIGNOFF FAIL on that commit only because `signoff/pending` still listed the stage-2 fault as a miss, which the run caught; that row is gone, and every row of the specification holds. What fails is listed in `signoff/pending`: the efficiency goal, the sensitivity at tt and ff_hot, and the own currents at fs 85 C. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations except the trips, whose testbench leaves the rectifier out; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
-| efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 44.8% | ss_cold | 44.8 to 58.7% | extracted core |
-| VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.702 V | ss_cold | 0.702 to 0.805 V | extracted core |
-| stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.548 V | ss_cold | -0.548 to -0.270 V | extracted core |
-| RF on to PG rising, -10 dBm available, 10 pF from 0.9 V | at most 2 us | 1.46 us | ss_cold | 0.22 to 1.46 us | extracted core |
-| rising trip, 10 V/ms ramp, no RF | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.297 V | extracted core |
-| hysteresis, 10 V/ms ramp, no RF | 80 to 300 mV | 166 mV | ss_cold | 166 to 174 mV | extracted core |
-| rising trip, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.123 V | ff_hot | 1.123 to 1.334 V | extracted core |
-| hysteresis, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 80 to 300 mV | 144 mV | ss_cold | 144 to 184 mV | extracted core |
-| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.059 uA | tt | | extracted core |
-| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.18 uA | ff_hot | | extracted core |
+| efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 45.4% | ss_cold | 45.4 to 59.0% | extracted core |
+| VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.707 V | ss_cold | 0.707 to 0.806 V | extracted core |
+| stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.576 V | ss_cold | -0.576 to -0.248 V | extracted core |
+| RF on to PG rising, -10 dBm available, 10 pF held at 0.9 V until the carrier starts, chip at rest | at most 2 us | 0.375 us | tt | 0.339 to 0.375 us | extracted core |
+| rising trip, 10 V/ms ramp, no RF | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.296 V | extracted detector |
+| hysteresis, 10 V/ms ramp, no RF | 80 to 300 mV | 165 mV | ss_cold | 165 to 172 mV | extracted detector |
+| rising trip, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.122 V | ff_hot | 1.122 to 1.332 V | extracted detector |
+| hysteresis, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 80 to 300 mV | 154 mV | ss_cold | 154 to 181 mV | extracted detector |
+| quiescent current at 0.9 V after a rising ramp, tt | at most 1 uA | 0.061 uA | tt | | extracted core |
+| quiescent current at 0.9 V after a rising ramp, ff_hot | at most 3 uA | 0.19 uA | ff_hot | | extracted core |
 | load-switch drop at 1 mA, VSTORE 1.2 V | at most 50 mV | 34.0 mV | ss_cold | 16.0 to 34.0 mV | schematic (switch alone) |
 | PG cycles from empty storage, 9 us of carrier | at least 2 | 3 | tt | | extracted core |
-| PG cycles from 0.9 V, 6 us of carrier | at least 2 | 2 | every corner | 2 | extracted core |
+| PG cycles from 0.9 V, chip at rest, 6 us of carrier | at least 2 | 2 | every corner | 2 | extracted core |
 | VOUT while VSTORE ramps to 0.95 V, 10 us and 10 ms ramps | at most 50 mV | 0.38 mV | ff_hot | | extracted core |
 | PG at the top of the ramp | at least 1.62 V | 1.733 V | ff_hot | 1.733 to 1.745 V | extracted core |
 | limiter phase margin, 10 and 500 uA (limiter alone) | at least 45 deg | 59.9 deg | ff_hot, 500 uA | 59.9 to 85.0 deg | schematic (limiter alone) |
-| cold start to PG, -10 dBm available, 1 uF from empty, tt | at most 100 ms | 28.3 ms | tt | | model fitted at tt |
-| model efficiency minus transistors, -10 dBm delivered, 11 kOhm | at most 5 points | 1.66 points | ff_hot | 0.19 to 1.66 points | model against extracted core |
-| test mode, decoded rising trip minus VSTORE at PG rising | at most 10 mV | 3.9 mV | ff_hot | 2.8 to 3.9 mV | extracted core with the sequencer |
-| test mode, decoded falling trip minus VSTORE at PG falling | at most 10 mV | 1.8 mV | tt | 1.5 to 1.8 mV | extracted core with the sequencer |
+| cold start to PG, -10 dBm available, 1 uF from empty, tt | at most 100 ms | 29.3 ms | tt | | model fitted at tt |
+| model efficiency minus transistors, -10 dBm delivered, 11 kOhm | at most 5 points | 1.60 points | ff_hot | 0.33 to 1.60 points | model against extracted core |
+| test mode, decoded rising trip minus VSTORE at PG rising | at most 10 mV | 3.8 mV | ff_hot | 2.7 to 3.8 mV | extracted core with the sequencer |
+| test mode, decoded falling trip minus VSTORE at PG falling | at most 10 mV | 1.9 mV | ss_cold | 1.5 to 1.9 mV | extracted core with the sequencer |
 | sequencer testbench, failed cases of 22 | none, at least 16 cases | 0 | | | RTL in Icarus |
 | sequencer, unknown output bits after reset | none | 0 | | | RTL in Icarus |
 | sequencer setup and hold slack, ss and ff Liberty, 5% derate | at least 0 | 76.99 and 0.207 ns | ss and ff | | routed, OpenROAD |
 | sequencer detailed-route violations | none | 0 | | | routed, OpenROAD |
 | VSTORE peak, cold start straight into 0 dBm, 10 pF (project) | at most 1.8 V | 1.674 V | ff_hot | 1.360 to 1.674 V | extracted core |
-| VSTORE peak after start-up, 0 dBm, 10 pF (project) | at most 1.8 V | 1.703 V | tt | 1.648 to 1.703 V | extracted core |
-| gate stress at 0 dBm available, whole run (project) | at most 1.95 V | 1.943 V | tt | 1.851 to 1.943 V | extracted core |
-| undershoot after a 1 dB RF step, ss_cold and ff_hot (project) | at most 30% of the rise | 5.1% | ss_cold | 1.4 to 5.1% | extracted core |
-| overshoot after a 100 uA load step, ss_cold and ff_hot (project) | at most 30% of the dip | 21.2% | ff_hot | -1.9 to 21.2% | extracted core |
-| own RF-off current at 1.45 V, ff_hot (project) | at most 3 uA | 2.46 uA | ff_hot | | extracted core |
-| own current at 1.45 V 10 us after a -10 dBm carrier stops (project) | at most 3 uA | 2.91 uA | ff_hot | 1.24 to 2.91 uA | extracted core |
-| model no-load level minus the transistors' at the model's sensitivity (project) | at most 30 mV | 2.2 mV | ss_cold | 0.7 to 2.2 mV | model against extracted core |
-| sensitivity, VSTORE held at the rising trip (project, open) | at most -12 dBm | -9.98 dBm, unmet | ss_cold | -10.56 to -9.98 dBm | extracted core |
-| efficiency at -10 dBm delivered, tt (project goal, open) | at least 55% | 54.3%, unmet | tt | | extracted core |
-| efficiency at -8 dBm delivered, 11 kOhm (stretch) | at least 55% | 63.3% | tt | | extracted core |
-| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.13 V | tt | | extracted core |
-| sensitivity (stretch) | at most -15 dBm | -9.98 dBm, unmet | ss_cold | -10.56 to -9.98 dBm | extracted core |
-| VSTORE peak at +5 dBm, cold and after start-up (stretch) | at most 1.8 V | 1.761 V | tt | 1.408 to 1.761 V | extracted core |
-| gate stress at +5 dBm (stretch) | at most 1.95 V | 2.098 V, unmet | tt | 1.990 to 2.098 V | extracted core |
-| rectifier alone, efficiency at -10 dBm delivered (signoff/rectifier.toml) | at least 30% | 44.8% | ss_cold | 44.8 to 58.8% | extracted |
-| stage-0 bias from rest to within 10 mV of its equilibrium (signoff/rectifier.toml, stretch) | at most 10 us | 11 us, a lower bound, unmet | every corner | | extracted |
+| VSTORE peak after start-up, 0 dBm, 10 pF (project) | at most 1.8 V | 1.702 V | tt | 1.648 to 1.702 V | extracted core |
+| gate stress at 0 dBm available, whole run (project) | at most 1.95 V | 1.941 V | tt | 1.851 to 1.941 V | extracted core |
+| undershoot after a 1 dB RF step, ss_cold and ff_hot (project) | at most 30% of the rise | 5.0% | ss_cold | 1.4 to 5.0% | extracted core |
+| overshoot after a 100 uA load step, ss_cold and ff_hot (project) | at most 30% of the dip | 19.6% | ff_hot | -1.9 to 19.6% | extracted core |
+| own RF-off current at 1.45 V, ff_hot (project) | at most 3 uA | 2.55 uA | ff_hot | | extracted core |
+| own current at 1.45 V 10 us after a -10 dBm carrier stops (project) | at most 3 uA | 2.77 uA | ff_hot | 1.24 to 2.77 uA | extracted core |
+| model no-load level minus the transistors' at the model's sensitivity (project) | at most 30 mV | 1.5 mV | ss_cold | 0.1 to 1.5 mV | model against extracted core |
+| sensitivity, VSTORE held at the rising trip (project, open) | at most -12 dBm | -10.28 dBm, unmet | ff_hot | -12.60 to -10.28 dBm | extracted core |
+| efficiency at -10 dBm delivered, tt (project goal, open) | at least 55% | 54.8%, unmet | tt | | extracted core |
+| efficiency at -8 dBm delivered, 11 kOhm (stretch) | at least 55% | 63.4% | tt | | extracted core |
+| VRECT at -14 dBm delivered, 100 kOhm (stretch) | at least 0.80 V | 1.10 V | tt | | extracted core |
+| sensitivity (stretch) | at most -15 dBm | -10.28 dBm, unmet | ff_hot | -12.60 to -10.28 dBm | extracted core |
+| VSTORE peak at +5 dBm, cold and after start-up (stretch) | at most 1.8 V | 1.761 V | tt | 1.410 to 1.761 V | extracted core |
+| gate stress at +5 dBm (stretch) | at most 1.95 V | 2.095 V, unmet | tt | 1.998 to 2.095 V | extracted core |
+| rectifier alone, efficiency at -10 dBm delivered (signoff/rectifier.toml) | at least 30% | 45.2% | ss_cold | 45.2 to 59.1% | extracted |
+| stage-0 bias from rest to within 10 mV of its equilibrium (signoff/rectifier.toml, stretch, tt only) | at most 10 us | 11 us, a lower bound, unmet | tt | | extracted |
 | detector alone, rising trip (signoff/detector.toml) | 1.00 to 1.50 V | 1.148 V | ff_hot | 1.148 to 1.297 V | extracted |
 
-At the crossings (signoff/crossings.toml, drawn cells from their extraction, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.081 V (ss 85 C) to 1.434 V (ff -40 C), the hysteresis is at least 127 mV (sf -40 C), iq at most 0.23 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). The own current at 1.45 V is 3.09 uA at fs 85 C, over its 3 uA, because the limiter, the detector and the load switch's driver draw 1.47, 0.96 and 0.65 uA there. The own current 10 us after the carrier stops is 1.38 uA at ss 85 C, 2.65 uA at sf -40 C, 3.79 uA at ff -40 C and 111.7 uA at fs 85 C, the last two over 3 uA; at fs 85 C the park path's detector does not see the carrier, so the stage-0 gates stay pumped. Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 13,253 um2 with 1,040 fF of extracted wiring, the detector 2,644 um2 with 204 fF.
+At the crossings (signoff/crossings.toml, drawn cells from their extraction, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.081 V (ss 85 C) to 1.415 V (ff -40 C), the hysteresis is at least 139 mV (sf -40 C), iq at most 0.23 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). RF on to PG rising from the chip at rest is 0.288 us at ss 85 C and 1.095 us at ff -40 C. The own current at 1.45 V is 3.09 uA at fs 85 C, over its 3 uA, because the limiter, the detector and the load switch's driver draw 1.47, 0.96 and 0.65 uA there. The own current 10 us after the carrier stops is 1.41 uA at ss 85 C, 1.99 uA at sf -40 C, 2.17 uA at ff -40 C and 3.36 uA at fs 85 C, the last over 3 uA for the same reason. Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 15,405 um2 with 1,276 fF of extracted wiring, the detector 2,644 um2 with 204 fF.
 
-Five planted faults are run. Four are caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, the stage-0 park path left out fails the own current after the carrier stops (35, 181 and 2.6 uA at tt, ff_hot and ss_cold), the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS. Stage 2's PMOS gates on their own stage's nodes is no longer caught: with the bias at its searched equilibrium the model fitted to the faulty transistors still reaches PG in about 92 ms, under the 100 ms of the cold-start row, and the fault stands in `signoff/pending` as a listed miss.
+Six planted faults are run, and each is caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, the stage-0 park path left out fails the own current after the carrier stops (182.6 uA at ff_hot), the start kick left out fails RF on to PG (2.32 us at ss_cold), stage 2's PMOS gates on their own stage's nodes fails the cold start (the model fitted to the faulty transistors reaches PG in 132.8 ms), the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS. The stage-2 catch rests on the stage-0 bias that the fit's search finds (doc/design_notes.rst, Stage-2 gate fault and the stage-0 bias).
 
 The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`make curves`, `make coldstart`, then `make plots`). The efficiency curves there predate the bias search.
 
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit d4df042, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 1984 s of wall time, and the whole of `.ci/run` 34.1 minutes with 155.8 CPU-minutes (user and system time of the process tree, which includes layout, extraction, the flow and the unit tests). The longest single run is the model testbench at ss_cold, 9.9 minutes; every other run is under 8.6 minutes. The run on 4676541 took 34.5 minutes with 169.8 CPU-minutes and 165.8 logged simulation minutes, and its model testbench at ss_cold took 10.7 minutes, over the project's 10-minute rule for a run (its time-out is 15 minutes); that run is the next to shorten.
+From the clean-clone run of `.ci/run` on commit 71940d6, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 2655 s of wall time and logged 176.1 simulation minutes. The longest run is coldstart under the stage-2 fault, 11.4 minutes over eleven ngspice runs, each under 7 minutes, and over the project's 10-minute rule for a run; every other run is under 9.6 minutes.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 25.0 |
-| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 24.1 |
-| harvester | pce (power and bias searches) | 5 | 23.5 |
-| harvester | limit | 6 | 19.3 |
-| harvester | harvest | 4 | 9.5 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 8.3 |
-| harvester | pgtime | 3 | 6.0 |
-| harvester | coldstart (fit at tt and the model's record) | 1 | 4.0 |
-| harvester | seqflow (OpenROAD flow and timing) | 1 | 3.9 |
-| harvester | testmode | 3 | 2.4 |
-| harvester | iq (with the carrier-stop case), startup, switch, limloop | 18 | 1.5 |
+| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 25.2 |
+| harvester | pce (power and bias searches) | 5 | 23.0 |
+| harvester | limit | 6 | 22.1 |
+| harvester | harvest | 4 | 20.7 |
+| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 17.1 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 9.3 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 8.4 |
+| harvester | testmode | 3 | 5.3 |
+| harvester | seqflow (OpenROAD flow and timing) | 1 | 3.4 |
+| harvester | iq (with the carrier-stop case) | 3 | 2.2 |
+| harvester | pgtime (the record stops once PG has risen) | 3 | 1.9 |
+| harvester | startup, switch, limloop | 15 | 0.7 |
 | harvester | seqbench, seqreset | 2 | 0.0 |
-| harvester | coldstart under the stage-2 fault | 1 | 4.7 |
-| harvester | iq under the park fault | 3 | 0.9 |
+| harvester | coldstart under the stage-2 fault | 1 | 11.4 |
+| harvester | pgtime under the start-kick fault | 3 | 3.8 |
+| harvester | iq under the park fault | 3 | 2.0 |
 | harvester | trip under the detector fault | 3 | 0.5 |
 | harvester | make sim BENCH=trip CORNER=ss TEMP=-40, the first command | 1 | 0.1 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 3.4 |
-| crossings | iq, startup, switch, limloop | 20 | 1.7 |
-| rectifier | bias_settle (bias search, then up to 11 us from rest) | 3 | 16.6 |
-| rectifier | pce_rectifier | 3 | 4.7 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 4.0 |
+| crossings | iq, startup, switch, limloop | 20 | 3.2 |
+| crossings | pgtime | 2 | 1.6 |
+| rectifier | bias_settle (bias search, then up to 11 us from rest; tt only) | 1 | 9.6 |
+| rectifier | pce_rectifier | 3 | 3.9 |
 | detector | trip_detector | 3 | 0.1 |
-| total | | 223 | 160.2 |
+| total | | 222 | 179.5 |
 
 ## Blocks
 
@@ -135,7 +138,7 @@ Every command is a make target, run from the project root.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2 and the sequencer |
+| signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2, the stage-0 park path, the start kick and the sequencer |
 | signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, the own currents at 1.45 V among them, as project rows, with the drawn cells from their extraction |
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, the stage-0 bias's settling from rest (stretch), and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
