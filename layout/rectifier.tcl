@@ -502,6 +502,18 @@ proc ring_via {x y} {
     sky130::via1_draw
 }
 
+# 0.42/20 pfet on the axis at y, its left strip and its ring on the vstore bus
+proc vstore_pfet {y} {
+    global bus
+    set info [single sky130_fd_pr__pfet_01v8 0.42 20.0 1 0.0 $y]
+    set strips [dict get $info strips]
+    strip_via [lindex $strips 0] $y
+    hwire m2 $y [expr {[lindex $strips 0] - 1.3}] [expr {-$bus(vstore) + 0.4}] 0.3
+    stack [expr {-$bus(vstore)}] $y 2 3
+    ring_via [expr {-[dict get $info ring]}] $y
+    return $info
+}
+
 # top gate pads joined by an m1 bar at the strap height, from x1 to x2
 proc gate_bar {info x1 x2} {
     set x [dict get $info x]
@@ -595,13 +607,9 @@ gate_bar $invn [expr {$rfon_x - 0.2}] [expr {2.6 + 0.2}]
 stack $rfon_x [expr {$y + [dict get $invp gate]}] 1 3
 
 # rfon pull-up: long pfet on vstore, gate on gnd
-set lift [single sky130_fd_pr__pfet_01v8 0.42 20.0 1 0.0 $lift_y]
+set lift [vstore_pfet $lift_y]
 set y $lift_y
 set strips [dict get $lift strips]
-strip_via [lindex $strips 0] $y
-hwire m2 $y [expr {[lindex $strips 0] - 1.3}] [expr {-$bus(vstore) + 0.4}] 0.3
-stack [expr {-$bus(vstore)}] $y 2 3
-ring_via [expr {-[dict get $lift ring]}] $y
 strip_via [lindex $strips 1] $y
 hwire m2 $y $rfon_x [lindex $strips 1] 0.3
 stack $rfon_x $y 2 3
@@ -709,12 +717,8 @@ set kickx_reach [expr {abs($inner)}]
 hwire m2 $recharge_y [expr {-$kickx_reach}] $kickx_reach 0.3
 
 # recharge feed: long pfet, vstore on the left strip, kickx on the right, gate on rfoff
-set feed [single sky130_fd_pr__pfet_01v8 0.42 20.0 1 0.0 $feed_y]
+set feed [vstore_pfet $feed_y]
 set strips [dict get $feed strips]
-strip_via [lindex $strips 0] $feed_y
-hwire m2 $feed_y [expr {[lindex $strips 0] - 1.3}] [expr {-$bus(vstore) + 0.4}] 0.3
-stack [expr {-$bus(vstore)}] $feed_y 2 3
-ring_via [expr {-[dict get $feed ring]}] $feed_y
 strip_via [lindex $strips 1] $feed_y
 set feed_kickx [lindex $strips 1]
 gate_bar $feed -0.2 0.2
