@@ -72,7 +72,7 @@ The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`mak
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit 71940d6, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 2655 s of wall time and logged 176.1 simulation minutes. The longest run is coldstart under the stage-2 fault, 11.4 minutes over eleven ngspice runs, each under 7 minutes, and over the project's 10-minute rule for a run; every other run is under 9.6 minutes.
+From the clean-clone run of `.ci/run` on commit 71940d6, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 2655 s of wall time and logged 176.1 simulation minutes. The longest run is coldstart under the stage-2 fault, 11.4 minutes over eleven ngspice runs, each under 7 minutes, and over the project's 10-minute rule for a run; every other run is under 9.6 minutes. The clean-clone run on ea3166e, with every configuration at SIGNOFF PASS or OPEN and every planted fault caught, took 48.4 minutes with 206.8 CPU-minutes and 200.2 logged simulation minutes, over the project's budget of 180 CPU-minutes.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
