@@ -1,5 +1,5 @@
 CONFIG := signoff/harvester.toml
-CONFIGS := harvester crossings rectifier detector
+CONFIGS := harvester crossings precharge rectifier detector
 BENCHES := pce pgtime trip iq switch startup harvest limit limloop testmode sens
 RF_BENCHES := pgtime harvest limit
 # one run a core, so that no run waits on a smaller machine and passes its minutes

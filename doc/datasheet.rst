@@ -137,13 +137,29 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - at least 0.80 (stretch)
      - pce, extracted core
    * - RF on to PG rising
-     - −10 dBm available, 10 pF held at 0.9 V with RF off until the carrier starts, no load
+     - −10 dBm available, 10 pF at 0.9 V, chip at its RF-off operating point (an endless wait), no load
      - 0.339
      - 0.375
      - 0.375
      - us
      - at most 2
      - pgtime, extracted core
+   * - RF on to PG rising after a precharge
+     - as above, 10 pF ramped to 0.9 V in 1 us and held with RF off for 1 ms (ff_hot, ss 85 C) or 0.1 ms (tt)
+     - 0.290
+     - 1.42
+     - 1.42
+     - us
+     - at most 2 (project)
+     - pgwait, extracted core
+   * - RF on to PG rising after a precharge, −40 C
+     - as above, held for 1, 3 or 10 ms, ff −40 C with resistors and capacitors low, and ss_cold
+     - 0.416
+     -
+     - no PG
+     - us
+     - at most 2 (project, open)
+     - pgwait, extracted core
    * - cold start to PG rising
      - −10 dBm available, 1 uF from empty, tt
      -
@@ -330,6 +346,8 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - testmode, extracted core with the sequencer
 
 At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, drawn cells from their extraction, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.081 to 1.415 V and the hysteresis is at least 139 mV. RF on to PG rising from the chip at rest is 0.29 us at ss 85 C and 1.09 us at ff −40 C. The own current at 1.45 V with RF off is 3.09 uA at fs 85 C, over the 3 uA of the fast hot corner, and 10 us after a −10 dBm carrier stops it is 3.36 uA there, for the same reason. Both are open items.
+
+PG does not rise within 2 us at ff −40 C (resistors and capacitors low) when the carrier starts 1, 3 or 10 ms after the tester has ramped the storage to 0.9 V in 1 us and held it there with RF off, nor at ss −40 C after 1 ms; at ss −40 C it rises 0.45 and 0.42 us after 3 and 10 ms (`signoff run signoff/precharge.toml`, extracted core). At −40 C the start kick's window and plates take 2 to 3 ms to recharge after such a precharge, and plates charged that late hold V1 and the stage-0 gates high for tens of milliseconds. From the RF-off operating point, the end of an endless wait, PG rises 1.26 us after RF on at ff −40 C with resistors and capacitors low (pgtime, `signoff sim signoff/harvester.toml pgtime --corner ff_hot --at temp=-40`); waits between 10 ms and that were not run. The row is open.
 
 .. list-table:: Sequencer, sky130_fd_sc_hd at 10 MHz
    :header-rows: 1

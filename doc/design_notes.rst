@@ -271,6 +271,23 @@ Stage-0 start kick
 
    The drawn circuit, in the clean-clone run on 71940d6: PG 0.375, 0.362 and 0.339 us after RF on at tt, ss_cold and ff_hot, 0.288 us at ss 85 C and 1.095 us at ff -40 C (resistors and capacitors low); 2 PG cycles from 0.9 V at rest at every corner and 3 from empty at tt; efficiency 54.82, 45.42 and 58.97%; gate stress at 0 dBm 1.941 V at tt; iq at ff_hot 0.188 uA and own current at 1.45 V 2.55 uA; own current 10 us after the carrier 2.77, 1.86 and 1.24 uA at ff_hot, tt and ss_cold. With the start kick left out (tests/faults/start_kick_removed.patch) PG came 2.32 us after RF on at ss_cold.
 
+PG late after a precharge and a wait (open)
+   A chip whose storage the tester has charged to 0.9 V in 1 us and then held with RF off for a few milliseconds has not yet come to rest, and the start kick does not start it. Runs of benches/pgwait.tcl (`signoff run signoff/precharge.toml`, extracted core, -10 dBm available, 10 pF, no load): at ff -40 C with resistors and capacitors low (VDDT 1.95 V) PG does not rise within 2.5 us after waits of 1, 3 and 10 ms; at ss_cold it does not rise after 1 ms and rises 0.448 and 0.416 us after 3 and 10 ms; at tt it rises 1.42 us after 0.1 ms, and after 1 ms 0.345 us at ff_hot and 0.290 us at ss 85 C. pgtime, which starts from the RF-off operating point, the end of an endless wait, reads 1.26 us at ff -40 C. Two causes:
+
+   * The window cap and the plates recharge through xmrx (0.42/20) and xmra, xmrb and xmrg (0.42/4), which at -40 C pass a fraction of a nanoampere. kickg stands at 0.27 V at ff -40 C and 0.41 V at ss_cold after 1 ms, so the plate switches hardly conduct when the carrier comes. The ramp itself delays the recharge: rfon, lifted only by the 0.42/20 xmlift, lags VSTORE, so rfoff rises with VSTORE and holds xmrx off, and its later fall kicks park below ground as at a carrier's end.
+   * Charged late, the plates push the gates above V1, and the gates take V1 up with them: at ff -40 C V1 goes from 0.69 V after 1 ms to 0.77 V after 3 ms and comes back only over tens of milliseconds, because at -40 C nothing leaks it down. With the gates that much higher the kick leaves them too high for stage 1, and VSTORE levels off under the rising trip.
+
+   Attempts, each on a scratch copy of the extracted rectifier in plain ngspice on signoff's header at ff -40 C (resistors and capacitors low), ss_cold and tt, by the method of the testbench (the wait with RF off at a 200 ns step, its end state carried into the carrier run by .ic), waits of 0.1 to 10 ms:
+
+   * xmrx 0.42/2, xmra, xmrb, xmrg and xmrest 0.42/1: 0.456 us at ss_cold after 1 ms and 0.364 us at tt after 0.1 ms, but at ff -40 C no PG after 1 ms and 2.47 us after 3 ms, V1 at 0.741 and 0.732 V, because the plates still charged over about 0.3 ms after the ramp.
+   * 35 x 35 um plates: 0.67 us from the operating point at ff -40 C, but after 3 ms the larger plates had taken V1 to 0.82 V, and PG did not rise. With the stronger recharge as well: no PG after 1 and 3 ms, 1.71 us after 10 ms.
+   * a 5 x 5 um cap from rfon to VSTORE with that recharge: rfoff stayed low through the ramp, but the plates still took about 0.3 ms to charge and V1 reached 0.738 V (rest run only). Normal-vt 2/0.5 and 1/0.5 recharge devices with it: the plates charged in about 50 us, V1 0.737 V (rest run only).
+   * the cap with low-vt 1/0.5 recharge devices: the plates and kickg follow the ramp, the gates land at about 0.73 V and V1 settles from below onto 0.70 V at ff -40 C; PG 1.49 to 1.63 us at ff -40 C after 0.1 to 10 ms and from the operating point, 0.42 us at ss_cold. With 35 x 35 um plates on top, the gates landed higher and took V1 to 0.75 V (1.38 to 1.67 us after the waits). With a normal-vt xmrx, V1 0.728 V and 1.51 us after 1 ms.
+   * the same with the rfoff inverter's pfet at 1/0.5 instead of 0.42/1, so that rfoff rises sooner when a carrier starts: 1.11 to 1.20 us at ff -40 C after 0.1 to 10 ms and from the operating point, 0.37 to 0.43 us at ss_cold, 0.33 to 0.38 us at tt, 0.32 to 0.35 us at ff_hot and 0.28 to 0.29 us at ss 85 C. This one was drawn (cap below the left plate, rfon to it on metal 4; DRC and LVS clean) and run through every configuration (`signoff run`, -j 6): the crossings stayed OPEN on their pending rows and the rectifier and detector configurations passed, but in signoff/harvester.toml the iq testbench at ff_hot did not finish within its 5 minutes, so the quiescent current at ff_hot and the two own-current rows gave no figure: after its carrier stopped, the rectifier went on oscillating through the matching network (a1 and b1 swinging between 0.14 and 0.7 V, rfon held at 0.2 V, so the park never fired; scratch run of the carrier-stop case). The efficiency at tt fell from 54.82 to 54.34% (stage-0 equilibrium -0.427 V instead of -0.400 V), the sensitivity search gave no figure at any corner, and with the start kick left out PG no longer rose within the record, so that fault gave no figure to fail. On scratch copies, xmra and xmrb normal-vt or gated by V1 brought the efficiency search back to -0.400 V and 54.75%, and with xmrx at 0.42/2 or 0.42/20 the carrier-stop case finished in about 20 s, as before.
+   * the same with xmra, xmrb and xmrg gated by V1 instead of ground, and xmrx as two low-vt 1/0.5 devices in series: 1.27 to 1.31 us at ff -40 C, 0.40 us at ss_cold after 10 ms, 0.33 us at tt, and 54.75% at tt in the efficiency search; the carrier-stop case still oscillated from the iq testbench's start, and finished in 20 s once rfon started low as under a running carrier (its figure not read). But with VSTORE held at the rising trip the stage-0 bias settled at -0.48 V instead of -0.29 V at tt, and the sensitivity read -9.90 dBm at tt instead of -11.47 dBm, and no figure at ss_cold (-12.60 dBm before, where that project row holds). Without the rfon cap it read -10.83 dBm at tt, with a 3 x 3 um cap -10.52 dBm, and with the old 0.42/4 recharge pair added in parallel -9.93 dBm.
+
+   No change was kept: each attempt that starts PG after every wait moves a row that holds today. pg_rise_after_wait_cold stands in signoff/pending. A bias network whose plates charge with the storage without loading the gates under a weak carrier is the open design step.
+
 Testbenches
 -----------
 

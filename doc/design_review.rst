@@ -162,3 +162,8 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - Carrier on a chip resting at 0.9 V: V1 falls below the stage-0 gates, so stage 1 stays off. PG after 2.32 us at ss_cold, never at ff -40 C.
      - Benches start at rest. A start kick takes the gates below V1.
      - pg_rise_time, pg_rise_time_crossing
+   * - R28
+     - high
+     - Carrier 1 to 10 ms after a precharge to 0.9 V: window still recharging, V1 high. No PG at ff -40 C, nor at ss_cold after 1 ms.
+     - Open: six attempts each moved a held row.
+     - signoff/precharge.toml, in signoff/pending

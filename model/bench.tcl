@@ -1,33 +1,8 @@
 # testbenches of the envelope model (agreement, coldstart), run by signoff from the project root
 
+set command_name model/bench.tcl
+source [file join [file dirname [info script]] .. benches command.tcl]
 source [file join [file dirname [info script]] fit.tcl]
-
-# the ngspice runs' times, summed in ngspice's own form so that benches/cputime.tcl counts them
-proc log_total {} {
-    global folder seconds runs
-    if {[llength $runs] == 0} {
-        return
-    }
-    set channel [open [file join $folder run.log] w]
-    foreach run $runs {
-        puts $channel $run
-    }
-    puts $channel "Total elapsed time (seconds) = [format %.3f $seconds]"
-    close $channel
-}
-
-proc fail {message} {
-    log_total
-    puts stderr "model/bench.tcl: $message"
-    exit 1
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
 
 proc number_setting {name} {
     set value [setting $name]
@@ -37,8 +12,6 @@ proc number_setting {name} {
     return [scan $value %g]
 }
 
-set seconds 0.0
-set runs {}
 set root [pwd]
 set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]

@@ -1,0 +1,108 @@
+# pgwait, a command testbench of signoff: rf on to power-good rising after the tester has
+# precharged the storage and held it with rf off for a while. one corner a run, two ngspice runs:
+#   benches/precharge.sp: the tester's 1 us ramp to {vstart} and the wait, rf off, at a 200 ns
+#     step; ngspice's wrnodev writes every node's last value as an .ic line
+#   benches/pgtime.sp: its circuit, measures and record, started from those values by .ic on the
+#     chip's nodes. the rf network's nodes are left to the operating point, which holds its
+#     inductors at 0 a, as a wait without a carrier leaves them
+# it prints the wait in ms, what the pgtime deck measures and what benches/measure.tcl makes of
+# its record
+
+set command_name benches/pgwait.tcl
+source [file join [file dirname [info script]] command.tcl]
+
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set root [pwd]
+set params {}
+foreach name {pav_dbm cstore vstart wait} {
+    lappend params ".param $name=[setting SIGNOFF_[string toupper $name]]"
+}
+set wait [setting SIGNOFF_WAIT]
+if {![string is double -strict $wait] || $wait <= 0} {
+    fail "SIGNOFF_WAIT=$wait is not a wait in seconds"
+}
+
+# a testbench of benches/ without its title line
+proc bench_text {file} {
+    global root
+    set channel [open [file join $root benches $file]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    return [join $lines \n]
+}
+
+# runs a deck in the run folder and returns its log, which must end with ngspice's total and
+# hold no error
+proc ngspice {name text} {
+    global folder header netlist params runs seconds
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel "$name, as run by benches/pgwait.tcl\n.include $header\n.include $netlist"
+    puts $channel [join $params \n]
+    puts $channel $text
+    close $channel
+    # in the run folder, where wrnodev writes; the testbenches' includes are found on ngspice's
+    # source path, which signoff sets to the project's root
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        fail "ngspice on $deck failed: $message (log $log)"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\s*(Error|ERROR|Fatal|FATAL).*$|.*simulation\(s\) aborted.*|.*Timestep too small.*} $text line]} {
+        fail "$log: $line"
+    }
+    if {![regexp -line {^Total elapsed time \(seconds\) = ([0-9.]+)} $text -> total]} {
+        fail "$log has no total time, so the run did not finish"
+    }
+    set seconds [expr {$seconds + $total}]
+    lappend runs "$name.sp: $total s"
+    return $text
+}
+
+ngspice precharge [bench_text precharge.sp]
+
+# the chip's nodes: everything inside the harvester and its pins on the storage side
+set written [file join $folder precharge.ic]
+if {![file exists $written]} {
+    fail "precharge.sp wrote no $written"
+}
+set channel [open $written]
+set lines [split [read $channel] \n]
+close $channel
+set kept {}
+foreach line $lines {
+    if {[regexp {^\.ic v\((xdut\.\S+|vstore|vout|pg|pgt)\) = \S+$} $line]} {
+        lappend kept $line
+    }
+}
+if {![regexp -line {^\.ic v\(vstore\) = } [join $kept \n]] || [llength $kept] < 20} {
+    fail "$written holds [llength $kept] of the chip's nodes, the storage among them or not"
+}
+set carried [file join $folder carrier.ic]
+set channel [open $carried w]
+puts $channel [join $kept \n]
+close $channel
+
+set log [ngspice pgtime "[bench_text pgtime.sp]\n.include $carried"]
+log_total
+
+puts "wait_ms = [expr {$wait * 1e3}]"
+foreach name {bias_on_v v1_on_v kickg_on_v pg_on_v} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "the pgtime run printed no $name"
+    }
+    puts "$name = $value"
+}
+if {[catch {exec tclsh [file join $root benches measure.tcl] pgtime t_on=0.2e-6 \
+        file=[file join $folder pgtime.dat]} measured]} {
+    fail $measured
+}
+puts $measured

@@ -23,7 +23,9 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME (its fi
 | efficiency at -10 dBm delivered, 11 kOhm | at least 30% | 45.4% | ss_cold | 45.4 to 59.0% | extracted core |
 | VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.707 V | ss_cold | 0.707 to 0.806 V | extracted core |
 | stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.576 V | ss_cold | -0.576 to -0.248 V | extracted core |
-| RF on to PG rising, -10 dBm available, 10 pF held at 0.9 V until the carrier starts, chip at rest | at most 2 us | 0.375 us | tt | 0.339 to 0.375 us | extracted core |
+| RF on to PG rising, -10 dBm available, 10 pF at 0.9 V, chip at its RF-off operating point (an endless wait) | at most 2 us | 0.375 us | tt | 0.339 to 0.375 us | extracted core |
+| the same with 10 pF ramped to 0.9 V in 1 us and held with RF off for 1, 3 or 10 ms, ff -40 C (resistors and capacitors low) and ss_cold (signoff/precharge.toml, project, open) | at most 2 us | no PG within 2.5 us, unmet | ff -40 C after every wait, ss_cold after 1 ms | 0.448 and 0.416 us at ss_cold after 3 and 10 ms | extracted core |
+| the same after 0.1 ms at tt and after 1 ms at ff_hot and ss 85 C (signoff/precharge.toml, project) | at most 2 us | 1.42 us | tt | 0.290 to 1.42 us | extracted core |
 | rising trip, 10 V/ms ramp, no RF | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.296 V | extracted detector |
 | hysteresis, 10 V/ms ramp, no RF | 80 to 300 mV | 165 mV | ss_cold | 165 to 172 mV | extracted detector |
 | rising trip, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.122 V | ff_hot | 1.122 to 1.332 V | extracted detector |
@@ -66,6 +68,8 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME (its fi
 At the crossings (signoff/crossings.toml, drawn cells from their extraction, VDDT at 1.6 V) the rising trip over 10 mismatch samples spans 1.081 V (ss 85 C) to 1.415 V (ff -40 C), the hysteresis is at least 139 mV (sf -40 C), iq at most 0.23 uA (fs 85 C), the switch drop at most 41.3 mV (sf -40 C), VOUT during the 10 us ramp at most 0.40 mV, PG at the top at least 1.707 V and the limiter's phase margin at least 59.2 degrees (ff -40 C, 500 uA). RF on to PG rising from the chip at rest is 0.288 us at ss 85 C and 1.095 us at ff -40 C. The own current at 1.45 V is 3.09 uA at fs 85 C, over its 3 uA, because the limiter, the detector and the load switch's driver draw 1.47, 0.96 and 0.65 uA there. The own current 10 us after the carrier stops is 1.41 uA at ss 85 C, 1.99 uA at sf -40 C, 2.17 uA at ff -40 C and 3.36 uA at fs 85 C, the last over 3 uA for the same reason. Both drawn cells pass the kit's KLayout DRC and Magic's full rules with no error and match their schematics in LVS: the rectifier is 15,405 um2 with 1,276 fF of extracted wiring, the detector 2,644 um2 with 204 fF.
 
 Six planted faults are run, and each is caught: the detector's hysteresis switch on PG instead of PGB fails the hysteresis row, the stage-0 park path left out fails the own current after the carrier stops (182.6 uA at ff_hot), the start kick left out fails RF on to PG (2.32 us at ss_cold), stage 2's PMOS gates on their own stage's nodes fails the cold start (the model fitted to the faulty transistors reaches PG in 132.8 ms), the sequencer's rising capture on the falling PGT edge fails 19 of the 22 cases of its testbench, and a missing via3 in the rectifier's layout fails LVS. The stage-2 catch rests on the stage-0 bias that the fit's search finds (doc/design_notes.rst, Stage-2 gate fault and the stage-0 bias).
+
+PG does not rise within 2 us at ff -40 C when the carrier starts 1, 3 or 10 ms after the tester has precharged the storage to 0.9 V, nor at ss -40 C after 1 ms: at -40 C the start kick's window and plates take 2 to 3 ms to recharge after a precharge, and plates charged that late hold V1 and the stage-0 gates high for tens of milliseconds. From the chip at rest, and after the waits at the other corners, it rises within 1.42 us. The rows stand in `signoff/pending`; doc/design_notes.rst (PG late after a precharge and a wait) records six attempts at the circuit, each of which moved a row that holds. `signoff sim signoff/precharge.toml pgwait --corner ff_cold_low --at wait=1e-3` runs one case.
 
 The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`make curves`, `make coldstart`, then `make plots`). The efficiency curves there predate the bias search.
 
@@ -139,11 +143,12 @@ Every command is a make target, run from the project root.
 | configuration | kind | holds |
 |---|---|---|
 | signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2, the stage-0 park path, the start kick and the sequencer |
+| signoff/precharge.toml | models | RF on to PG after the tester's 1 us precharge to 0.9 V and a wait with RF off (benches/pgwait.tcl), at tt, ss_cold, ff_hot, ff -40 C with resistors and capacitors low and ss 85 C, as project rows |
 | signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, the own currents at 1.45 V among them, as project rows, with the drawn cells from their extraction |
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, the stage-0 bias's settling from rest (stretch), and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
 
-The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`). The testmode testbench runs the extracted core with the sequencer in Icarus, inside ngspice through its d_cosim model, and reads the trips from the counts shifted out on TDO in the deck itself. Its tester and reading are the included files benches/testmode_tester.spice and benches/testmode_read.spice, which tests/testmode.test also runs on set trips.
+The testbenches are plain ngspice decks in benches/. Figures that need more than a simulator measure are computed from the waveform by benches/measure.tcl. Its tests, and those of benches/cputime.tcl, benches/pgwait.tcl and layout/merge_fingers.tcl, are in tests/ (`tclsh tests/run.tcl`). benches/pgwait.tcl runs benches/precharge.sp with RF off at a 200 ns step for the wait, and starts benches/pgtime.sp from every chip node's end value by .ic (ngspice's wrnodev). The testmode testbench runs the extracted core with the sequencer in Icarus, inside ngspice through its d_cosim model, and reads the trips from the counts shifted out on TDO in the deck itself. Its tester and reading are the included files benches/testmode_tester.spice and benches/testmode_read.spice, which tests/testmode.test also runs on set trips.
 
 ## Test-mode sequencer
 
