@@ -20,7 +20,6 @@ let t_on = v(ton)[0]
 set t_on = "$&t_on"
 meas tran bias_on_v find v(bias) at=$t_on
 meas tran v1_on_v find v(v1) at=$t_on
-meas tran kickg_on_v find v(xdut.xrect.kickg) at=$t_on
 meas tran pg_on_v find v(pg) at=$t_on
 
 wrdata pgtime.dat v(pg) v(vstore)

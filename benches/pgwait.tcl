@@ -5,8 +5,8 @@
 #   benches/pgtime.sp: its circuit, measures and record, started from those values by .ic on the
 #     chip's nodes. the rf network's nodes are left to the operating point, which holds its
 #     inductors at 0 a, as a wait without a carrier leaves them
-# it prints the wait in ms, what the pgtime deck measures and what benches/measure.tcl makes of
-# its record
+# it prints the wait in ms, the start kick's window kickg at the end of the wait, what the pgtime
+# deck measures at carrier on and what benches/measure.tcl makes of its record
 
 set command_name benches/pgwait.tcl
 source [file join [file dirname [info script]] command.tcl]
@@ -86,6 +86,12 @@ foreach line $lines {
 if {![regexp -line {^\.ic v\(vstore\) = } [join $kept \n]] || [llength $kept] < 20} {
     fail "$written holds [llength $kept] of the chip's nodes, the storage among them or not"
 }
+# the start kick's window where the carrier run starts, 0.2 us before the carrier: pgtime.sp
+# reads only nodes that every view and planted fault has
+if {![regexp -line {^\.ic v\(xdut\.xrect\.kickg\) = (\S+)$} [join $kept \n] -> kickg] \
+        || ![string is double -strict $kickg]} {
+    fail "$written holds no value of the start kick's window kickg"
+}
 set carried [file join $folder carrier.ic]
 set channel [open $carried w]
 puts $channel [join $kept \n]
@@ -95,7 +101,8 @@ set log [ngspice pgtime "[bench_text pgtime.sp]\n.include $carried"]
 log_total
 
 puts "wait_ms = [expr {$wait * 1e3}]"
-foreach name {bias_on_v v1_on_v kickg_on_v pg_on_v} {
+puts "kickg_rest_v = $kickg"
+foreach name {bias_on_v v1_on_v pg_on_v} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
         fail "the pgtime run printed no $name"
     }

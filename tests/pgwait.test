@@ -58,10 +58,10 @@ proc carried {folder} {
 test pgwait-1 {the chip's nodes are carried, the network's are not, and the record's delay is printed} -body {
     lassign [pgwait good] code output folder
     set nodes [lmap line [carried $folder] {regsub {^\.ic v\(([^)]*)\).*} $line {\1}}]
-    list $code [lsearch -all -inline -regexp [split $output \n] {^(wait_ms|kickg_on_v|delay_us|rises) = }] \
+    list $code [lsearch -all -inline -regexp [split $output \n] {^(wait_ms|kickg_rest_v|v1_on_v|delay_us|rises) = }] \
         [llength $nodes] [lsearch -all -inline -regexp $nodes {^(xnet|emf|rfp|rfn|force|vddt)}] \
         [lsort [lsearch -all -inline -not -glob $nodes xdut.*]]
-} -result [list 0 {{wait_ms = 1.0} {kickg_on_v = 8.999247e-01} {delay_us = 4.1} {rises = 2}} 22 {} {pg pgt vout vstore}]
+} -result [list 0 {{wait_ms = 1.0} {kickg_rest_v = 0.9} {v1_on_v = 6.944000e-01} {delay_us = 4.1} {rises = 2}} 22 {} {pg pgt vout vstore}]
 
 test pgwait-2 {a written state without the storage fails} -body {
     lassign [pgwait no_storage PGWAIT_IC [file join $cases no_storage.ic]] code output
@@ -83,8 +83,13 @@ test pgwait-4 {an ngspice error in either run fails} -body {
 } -result {1 1 1 1}
 
 test pgwait-5 {a rest-state measure missing from the pgtime run fails} -body {
-    lassign [pgwait no_kickg PGWAIT_LOG [file join $cases log_no_kickg.txt]] code output
-    list $code [string match "*printed no kickg_on_v*" $output]
+    lassign [pgwait no_v1 PGWAIT_LOG [file join $cases log_no_v1.txt]] code output
+    list $code [string match "*printed no v1_on_v*" $output]
+} -result {1 1}
+
+test pgwait-7 {a written state without the start kick's window fails} -body {
+    lassign [pgwait no_kickg PGWAIT_IC [file join $cases no_kickg.ic]] code output
+    list $code [string match "*no value of the start kick's window*" $output]
 } -result {1 1}
 
 test pgwait-6 {a missing or nonsensical wait fails before any run} -body {
