@@ -90,7 +90,7 @@ Below its knee the limiter draws only its own bias. Above its own threshold the 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit 71940d6. Efficiency figures are taken with the stage-0 bias at its own equilibrium, which the testbench searches at each corner. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. Extracted detector means the same without the rectifier, which the trip testbench leaves out. The limit column is the specification's unless marked (project) or (stretch).
+Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/run` on a clean clone of commit 8f7d58e, and the rows after a precharge from `signoff run signoff/precharge.toml` in the same run. Efficiency figures are taken with the stage-0 bias at its own equilibrium, which the testbench searches at each corner. Minimum and maximum are taken over the corners tt (27 C), ss_cold (ss, −40 C, resistors and capacitors high) and ff_hot (ff, 85 C, low), and typical is tt. The storage ceiling is 1.8 V at every corner and VDDT is 1.8, 1.6 and 1.95 V. The view says what was simulated. Extracted core means the rectifier and detector from their layouts and the limiter, load switch and level shifter from their schematics. Extracted detector means the same without the rectifier, which the trip testbench leaves out. The limit column is the specification's unless marked (project) or (stretch).
 
 .. list-table::
    :header-rows: 1

@@ -342,7 +342,7 @@ CI over its time budget
    * bias_settle, a stretch row that read 11 us, unmet, at every corner, runs at tt only.
    * coldstart's time-out is the wall time of its eleven ngspice runs, 15 minutes, as for the model testbench. Alone at tt it logged 490 s.
 
-   The clean-clone run on 71940d6 logged 176.1 simulation minutes (README, Simulation time). Without the rectifier the trip testbench's mismatch samples draw other values for the detector's devices, so the mismatch figures moved: the least hysteresis at ss_cold went from 141.4 to 154.3 mV and the highest rising trip from 1.316 to 1.332 V, with every sample inside the specification's range.
+   The clean-clone run on 71940d6 logged 176.1 simulation minutes, and the one on ea3166e took 206.8 CPU-minutes. The one on 8f7d58e, with pgwait added (8.2 minutes), took 97.2 CPU-minutes and logged 93.5 minutes (README, Simulation time), because that machine ran every testbench in about half the time; whether the budget holds on a slower host was not measured. Without the rectifier the trip testbench's mismatch samples draw other values for the detector's devices, so the mismatch figures moved: the least hysteresis at ss_cold went from 141.4 to 154.3 mV and the highest rising trip from 1.316 to 1.332 V, with every sample inside the specification's range.
 
    Tried and not taken: a 30 ps step in bias_settle's run from rest saved nothing (570, 504 and 573 s against 571, 458 and 556 s), because the error control sets its steps. Saving only the vectors that a deck reads cut 4.5% from a run of the efficiency search and 7% from a trip run. The trip testbench at 50 ns ran 2.7 times faster but moved the rising trip by -6 mV and the hysteresis by -8 mV at tt, and at 30 ns the falling trip moved by +4.5 mV. At 10 ns the rising trip agreed with 20 ns and the falling trip moved by 2.6 mV, so 20 ns stays.
 

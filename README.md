@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit 71940d6. The rectifier and detector configurations end in SIGNOFF PASS and the crossings configuration in SIGNOFF OPEN. The harvester configuration ended in SIGNOFF FAIL on that commit only because `signoff/pending` still listed the stage-2 fault as a miss, which the run caught; that row is gone, and every row of the specification holds. What fails is listed in `signoff/pending`: the efficiency goal, the sensitivity at tt and ff_hot, and the own currents at fs 85 C. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations except the trips, whose testbench leaves the rectifier out; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit 8f7d58e. The rectifier and detector configurations end in SIGNOFF PASS and the harvester, crossings and precharge configurations in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending`: the efficiency goal, the sensitivity at tt and ff_hot, the own currents at fs 85 C, and RF on to PG after a precharge and a wait at -40 C. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations except the trips, whose testbench leaves the rectifier out; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -76,35 +76,36 @@ The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`mak
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit 71940d6, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model and coldstart testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The signoff runs took 2655 s of wall time and logged 176.1 simulation minutes. The longest run is coldstart under the stage-2 fault, 11.4 minutes over eleven ngspice runs, each under 7 minutes, and over the project's 10-minute rule for a run; every other run is under 9.6 minutes. The clean-clone run on ea3166e, with every configuration at SIGNOFF PASS or OPEN and every planted fault caught, took 48.4 minutes with 206.8 CPU-minutes and 200.2 logged simulation minutes, over the project's budget of 180 CPU-minutes.
+From the clean-clone run of `.ci/run` on commit 8f7d58e, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model, coldstart and pgwait testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The whole `.ci/run` took 24.1 minutes of wall time and 97.2 CPU-minutes (user and system time); the signoff runs took 1397 s and logged 93.5 simulation minutes. The longest run is coldstart under the stage-2 fault, 5.5 minutes over eleven ngspice runs. This machine ran every testbench in about half the time that the clean-clone run on ea3166e logged (206.8 CPU-minutes then), so these minutes do not show what a slower CI host takes.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 25.2 |
-| harvester | pce (power and bias searches) | 5 | 23.0 |
-| harvester | limit | 6 | 22.1 |
-| harvester | harvest | 4 | 20.7 |
-| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 17.1 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 9.3 |
-| harvester | coldstart (fit at tt and the model's record) | 1 | 8.4 |
-| harvester | testmode | 3 | 5.3 |
-| harvester | seqflow (OpenROAD flow and timing) | 1 | 3.4 |
-| harvester | iq (with the carrier-stop case) | 3 | 2.2 |
-| harvester | pgtime (the record stops once PG has risen) | 3 | 1.9 |
-| harvester | startup, switch, limloop | 15 | 0.7 |
+| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 11.7 |
+| harvester | pce (power and bias searches) | 5 | 11.0 |
+| harvester | limit | 6 | 11.0 |
+| harvester | harvest | 4 | 9.9 |
+| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 8.7 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 4.4 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 4.0 |
+| harvester | testmode | 3 | 2.3 |
+| harvester | seqflow (OpenROAD flow and timing, from its run folder) | 1 | 1.6 |
+| harvester | iq (with the carrier-stop case) | 3 | 1.0 |
+| harvester | pgtime (the record stops once PG has risen) | 3 | 0.8 |
+| harvester | startup, switch, limloop | 15 | 0.2 |
 | harvester | seqbench, seqreset | 2 | 0.0 |
-| harvester | coldstart under the stage-2 fault | 1 | 11.4 |
-| harvester | pgtime under the start-kick fault | 3 | 3.8 |
-| harvester | iq under the park fault | 3 | 2.0 |
-| harvester | trip under the detector fault | 3 | 0.5 |
-| harvester | make sim BENCH=trip CORNER=ss TEMP=-40, the first command | 1 | 0.1 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 4.0 |
-| crossings | iq, startup, switch, limloop | 20 | 3.2 |
-| crossings | pgtime | 2 | 1.6 |
-| rectifier | bias_settle (bias search, then up to 11 us from rest; tt only) | 1 | 9.6 |
-| rectifier | pce_rectifier | 3 | 3.9 |
-| detector | trip_detector | 3 | 0.1 |
-| total | | 222 | 179.5 |
+| harvester | coldstart under the stage-2 fault | 1 | 5.5 |
+| harvester | pgtime under the start-kick fault | 3 | 1.9 |
+| harvester | iq under the park fault | 3 | 1.0 |
+| harvester | trip under the detector fault | 3 | 0.3 |
+| harvester | make sim BENCH=trip CORNER=ss TEMP=-40, the first command | 1 | 0.0 |
+| precharge | pgwait (the wait, then the carrier by .ic) | 9 | 8.2 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 2.0 |
+| crossings | iq, startup, switch, limloop | 20 | 1.7 |
+| crossings | pgtime | 2 | 0.9 |
+| rectifier | bias_settle (bias search, then up to 11 us from rest; tt only) | 1 | 4.6 |
+| rectifier | pce_rectifier | 3 | 2.0 |
+| detector | trip_detector | 3 | 0.0 |
+| total, rows rounded (93.5 logged and 1.6 for the flow) | | 231 | 95.1 |
 
 ## Blocks
 
