@@ -1,6 +1,7 @@
-# shared by the command testbenches of signoff (model/bench.tcl, benches/pgwait.tcl): the sum of
-# their ngspice runs' times, the failure exit and the settings that signoff passes in the
-# environment. the sourcing script sets command_name and, once it knows it, folder
+# shared by the command testbenches of signoff (model/bench.tcl, benches/pgwait.tcl): their
+# ngspice runs and the sum of their times, the failure exit and the settings that signoff passes
+# in the environment. the sourcing script sets command_name and, once it knows it, folder, and
+# runs ngspice from the run folder
 
 set seconds 0.0
 set runs {}
@@ -30,4 +31,30 @@ proc setting {name} {
         fail "$name is not set"
     }
     return $::env($name)
+}
+
+# runs one deck in the run folder and returns its log; the log must end with ngspice's total
+proc ngspice {name text} {
+    global folder seconds runs
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice on $deck failed: $message (log $log)"
+    }
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    set total ""
+    foreach line $lines {
+        regexp {^Total elapsed time \(seconds\) = ([0-9.]+)} $line -> total
+    }
+    if {$total eq ""} {
+        fail "$log has no total time, so the run did not finish"
+    }
+    set seconds [expr {$seconds + $total}]
+    lappend runs "$name.sp: $total s"
+    return $log
 }

@@ -33,41 +33,23 @@ proc bench_text {file} {
     return [join $lines \n]
 }
 
-# runs a deck in the run folder and returns its log, which must end with ngspice's total and
-# hold no error
-proc ngspice {name text} {
-    global folder header netlist params runs seconds
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel "$name, as run by benches/pgwait.tcl\n.include $header\n.include $netlist"
-    puts $channel [join $params \n]
-    puts $channel $text
-    close $channel
-    # in the run folder, where wrnodev writes; the testbenches' includes are found on ngspice's
-    # source path, which signoff sets to the project's root
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        fail "ngspice on $deck failed: $message (log $log)"
-    }
+# a deck on signoff's header and netlist and the run's parameters, run by benches/command.tcl in
+# the run folder, where wrnodev writes; the testbenches' includes are found on ngspice's source
+# path, which signoff sets to the project's root. its log must hold no error
+proc run {name text} {
+    global header netlist params
+    set log [ngspice $name "$name, as run by benches/pgwait.tcl\n.include $header\n.include $netlist\n[join $params \n]\n$text"]
     set channel [open $log]
     set text [read $channel]
     close $channel
     if {[regexp -line {^\s*(Error|ERROR|Fatal|FATAL).*$|.*simulation\(s\) aborted.*|.*Timestep too small.*} $text line]} {
         fail "$log: $line"
     }
-    if {![regexp -line {^Total elapsed time \(seconds\) = ([0-9.]+)} $text -> total]} {
-        fail "$log has no total time, so the run did not finish"
-    }
-    set seconds [expr {$seconds + $total}]
-    lappend runs "$name.sp: $total s"
     return $text
 }
 
-ngspice precharge [bench_text precharge.sp]
+cd $folder
+run precharge [bench_text precharge.sp]
 
 # the chip's nodes: everything inside the harvester and its pins on the storage side
 set written [file join $folder precharge.ic]
@@ -97,7 +79,7 @@ set channel [open $carried w]
 puts $channel [join $kept \n]
 close $channel
 
-set log [ngspice pgtime "[bench_text pgtime.sp]\n.include $carried"]
+set log [run pgtime "[bench_text pgtime.sp]\n.include $carried"]
 log_total
 
 puts "wait_ms = [expr {$wait * 1e3}]"

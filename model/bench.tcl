@@ -17,32 +17,6 @@ set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 
-# runs one deck in the run folder and returns its log; the log must end with ngspice's total
-proc ngspice {name text} {
-    global folder seconds runs
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice on $deck failed: $message (log $log)"
-    }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
-    set total ""
-    foreach line $lines {
-        regexp {^Total elapsed time \(seconds\) = ([0-9.]+)} $line -> total
-    }
-    if {$total eq ""} {
-        fail "$log has no total time, so the run did not finish"
-    }
-    set seconds [expr {$seconds + $total}]
-    lappend runs "$name.sp: $total s"
-    return $log
-}
-
 proc transistor_header {title} {
     global header netlist root
     return "$title
