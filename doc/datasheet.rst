@@ -150,7 +150,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      - 1.42
      - 1.42
      - us
-     - at most 2 (project)
+     - at most 2
      - pgwait, extracted core
    * - RF on to PG rising after a precharge, −40 C
      - as above, held for 1, 3 or 10 ms, ff −40 C with resistors and capacitors low, and ss_cold
@@ -158,7 +158,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
      -
      - no PG
      - us
-     - at most 2 (project, open)
+     - at most 2, open
      - pgwait, extracted core
    * - cold start to PG rising
      - −10 dBm available, 1 uF from empty, tt
@@ -347,7 +347,7 @@ Every figure below comes from `signoff run signoff/harvester.toml`, run by `.ci/
 
 At the four temperature crossings (ff −40 C, ss 85 C, sf −40 C and fs 85 C, VDDT 1.6 V, drawn cells from their extraction, `signoff run signoff/crossings.toml`) the rising trip over 10 mismatch samples spans 1.081 to 1.415 V and the hysteresis is at least 139 mV. RF on to PG rising from the chip at rest is 0.29 us at ss 85 C and 1.09 us at ff −40 C. The own current at 1.45 V with RF off is 3.09 uA at fs 85 C, over the 3 uA of the fast hot corner, and 10 us after a −10 dBm carrier stops it is 3.36 uA there, for the same reason. Both are open items.
 
-PG does not rise within 2 us at ff −40 C (resistors and capacitors low) when the carrier starts 1, 3 or 10 ms after the tester has ramped the storage to 0.9 V in 1 us and held it there with RF off, nor at ss −40 C after 1 ms; at ss −40 C it rises 0.45 and 0.42 us after 3 and 10 ms (`signoff run signoff/precharge.toml`, extracted core). At −40 C the start kick's window and plates take 2 to 3 ms to recharge after such a precharge, and plates charged that late hold V1 and the stage-0 gates high for tens of milliseconds. From the RF-off operating point, the end of an endless wait, PG rises 1.26 us after RF on at ff −40 C with resistors and capacitors low (pgtime, `signoff sim signoff/harvester.toml pgtime --corner ff_hot --at temp=-40`); waits between 10 ms and that were not run. The row is open.
+PG does not rise within 2 us at ff −40 C (resistors and capacitors low) when the carrier starts 1, 3 or 10 ms after the tester has ramped the storage to 0.9 V in 1 us and held it there with RF off, nor at ss −40 C after 1 ms; at ss −40 C it rises 0.45 and 0.42 us after 3 and 10 ms (`signoff run signoff/precharge.toml`, extracted core). At −40 C the start kick's window and plates take 2 to 3 ms to recharge after such a precharge, and plates charged that late hold V1 and the stage-0 gates high for tens of milliseconds. From the RF-off operating point, the end of an endless wait, PG rises 1.26 us after RF on at ff −40 C with resistors and capacitors low (pgtime, `signoff sim signoff/harvester.toml pgtime --corner ff_hot --at temp=-40`); waits between 10 ms and that were not run. This row of the specification is unmet.
 
 .. list-table:: Sequencer, sky130_fd_sc_hd at 10 MHz
    :header-rows: 1
@@ -540,7 +540,7 @@ The drawn core is the rectifier (both stages, the stage-0 bias network, the RF c
 Verification status
 -------------------
 
-Every row of the specification is met in the clean-clone run named under Electrical characteristics. Each of the six planted faults is caught by the row aimed at it: the detector's hysteresis switch on PG, the stage-0 park path left out, the start kick left out (RF on to PG 2.32 us at ss_cold), stage 2's PMOS gates on their own stage's nodes (the model fitted to the faulty transistors reaches PG in 132.8 ms, over the 100 ms of the cold-start row), the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout. The following project rows are open: the sensitivity at tt and ff_hot (−11.5 and −10.3 dBm against −12 dBm), the efficiency goal of 55% at tt (54.8%), and the own currents at fs 85 C given above. The following were not run and are not covered by this datasheet:
+Every row of the specification is met in the clean-clone run named under Electrical characteristics except RF on to PG rising after a precharge, which fails at ff −40 C after waits of 1, 3 and 10 ms and at ss −40 C after 1 ms. Each of the six planted faults is caught by the row aimed at it: the detector's hysteresis switch on PG, the stage-0 park path left out, the start kick left out (RF on to PG 2.32 us at ss_cold), stage 2's PMOS gates on their own stage's nodes (the model fitted to the faulty transistors reaches PG in 132.8 ms, over the 100 ms of the cold-start row), the sequencer's rising capture on the falling PGT edge, and a missing via in the rectifier's layout. The following project rows are open: the sensitivity at tt and ff_hot (−11.5 and −10.3 dBm against −12 dBm), the efficiency goal of 55% at tt (54.8%), and the own currents at fs 85 C given above. The following were not run and are not covered by this datasheet:
 
 * the efficiency and limiter testbenches at the temperature crossings
 * mismatch of the limiter and the level shifter

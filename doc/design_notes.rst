@@ -286,7 +286,7 @@ PG late after a precharge and a wait (open)
    * the same with the rfoff inverter's pfet at 1/0.5 instead of 0.42/1, so that rfoff rises sooner when a carrier starts: 1.11 to 1.20 us at ff -40 C after 0.1 to 10 ms and from the operating point, 0.37 to 0.43 us at ss_cold, 0.33 to 0.38 us at tt, 0.32 to 0.35 us at ff_hot and 0.28 to 0.29 us at ss 85 C. This one was drawn (cap below the left plate, rfon to it on metal 4; DRC and LVS clean) and run through every configuration (`signoff run`, -j 6): the crossings stayed OPEN on their pending rows and the rectifier and detector configurations passed, but in signoff/harvester.toml the iq testbench at ff_hot did not finish within its 5 minutes, so the quiescent current at ff_hot and the two own-current rows gave no figure: after its carrier stopped, the rectifier went on oscillating through the matching network (a1 and b1 swinging between 0.14 and 0.7 V, rfon held at 0.2 V, so the park never fired; scratch run of the carrier-stop case). The efficiency at tt fell from 54.82 to 54.34% (stage-0 equilibrium -0.427 V instead of -0.400 V), the sensitivity search gave no figure at any corner, and with the start kick left out PG no longer rose within the record, so that fault gave no figure to fail. On scratch copies, xmra and xmrb normal-vt or gated by V1 brought the efficiency search back to -0.400 V and 54.75%, and with xmrx at 0.42/2 or 0.42/20 the carrier-stop case finished in about 20 s, as before.
    * the same with xmra, xmrb and xmrg gated by V1 instead of ground, and xmrx as two low-vt 1/0.5 devices in series: 1.27 to 1.31 us at ff -40 C, 0.40 us at ss_cold after 10 ms, 0.33 us at tt, and 54.75% at tt in the efficiency search; the carrier-stop case still oscillated from the iq testbench's start, and finished in 20 s once rfon started low as under a running carrier (its figure not read). But with VSTORE held at the rising trip the stage-0 bias settled at -0.48 V instead of -0.29 V at tt, and the sensitivity read -9.90 dBm at tt instead of -11.47 dBm, and no figure at ss_cold (-12.60 dBm before, where that project row holds). Without the rfon cap it read -10.83 dBm at tt, with a 3 x 3 um cap -10.52 dBm, and with the old 0.42/4 recharge pair added in parallel -9.93 dBm.
 
-   No change was kept: each attempt that starts PG after every wait moves a row that holds today. pg_rise_after_wait_cold stands in signoff/pending. A bias network whose plates charge with the storage without loading the gates under a weak carrier is the open design step.
+   No change was kept: each attempt that starts PG after every wait moves a row that holds today. The specification's PG row, whose condition these runs are, is unmet at ff -40 C and at ss_cold after 1 ms; pg_rise_after_wait_cold stands in signoff/pending. A bias network whose plates charge with the storage without loading the gates under a weak carrier is the open design step.
 
 Testbenches
 -----------

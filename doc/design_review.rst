@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and worked from the requirements and the plan alone. Each finding below is a concrete failing case. The plan was changed for every one, no requirement was eased, and the last column names the testbench or run that now covers the case. A second reading of the plan added the cases C1 to C3. The first cut and the revised plan (RF clamp, limiter start-up, detector centring, crossings, CPU budget, layout) were then read again in the same way, which added R12 to R16. With every row of the specification holding, the landed design and the next plan (stage-0 bias rule, input range, sensitivity, the macro, the fresh-clone rule) were read once more in the same way, which added R17 to R25; the rows below name the state of each after the work on the stage-0 bias.
+The plan was reviewed before design work by readers who had no part in it and worked from the requirements and the plan alone. Each finding below is a concrete failing case. The plan was changed for every one, no requirement was eased, and the last column names the testbench or run that now covers the case. A second reading of the plan added the cases C1 to C3. The first cut and the revised plan (RF clamp, limiter start-up, detector centring, crossings, CPU budget, layout) were then read again in the same way, which added R12 to R16. After the first sign-off of the specification's rows, the landed design and the next plan (stage-0 bias rule, input range, sensitivity, the macro, the fresh-clone rule) were read once more in the same way, which added R17 to R25; the rows below name the state of each after the work on the stage-0 bias.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +164,6 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - pg_rise_time, pg_rise_time_crossing
    * - R28
      - high
-     - Carrier 1 to 10 ms after a precharge to 0.9 V: window still recharging, V1 high. No PG at ff -40 C, nor at ss_cold after 1 ms.
+     - Carrier 1 to 10 ms after a 0.9 V precharge: V1 still high. The specification's PG row fails at ff -40 C, and at ss_cold after 1 ms.
      - Open: six attempts each moved a held row.
      - signoff/precharge.toml, in signoff/pending

@@ -16,7 +16,7 @@ The project's sign-off is the `signoff` command installed on the design machine.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit 8f7d58e. The rectifier and detector configurations end in SIGNOFF PASS and the harvester, crossings and precharge configurations in SIGNOFF OPEN: every row of the specification holds, and what fails is listed in `signoff/pending`: the efficiency goal, the sensitivity at tt and ff_hot, the own currents at fs 85 C, and RF on to PG after a precharge and a wait at -40 C. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations except the trips, whose testbench leaves the rectifier out; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
+Every figure below is from `.ci/run` on a clean clone with an empty HOME (its first command `make sim BENCH=trip CORNER=ss TEMP=-40` before anything is built, then `make test`: layout, extraction, the model and the sequencer compiled, `signoff run` on every configuration), on commit 8f7d58e. The rectifier and detector configurations end in SIGNOFF PASS and the harvester, crossings and precharge configurations in SIGNOFF OPEN: every row of the specification holds except RF on to PG after a precharge and a wait at -40 C, and what fails is listed in `signoff/pending`: that row, the efficiency goal, the sensitivity at tt and ff_hot, and the own currents at fs 85 C. The drawn core, both rectifier stages and the detector, is simulated from its extraction in every row of the harvester and crossings configurations except the trips, whose testbench leaves the rectifier out; the limiter, load switch and shifter are not drawn and stay schematic, which is why signoff labels those rows "on the schematic". The worst corner is given, with the spread over tt, ss_cold (ss, -40 C) and ff_hot (ff, 85 C). Every efficiency figure is taken with the stage-0 bias at the level where its drift changes sign, which the testbench searches at each corner (doc/design_notes.rst, Rectifier and Testbenches).
 
 | figure | limit (the specification's unless marked) | worst | corner | spread | view |
 |---|---|---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below is from `.ci/run` on a clean clone with an empty HOME (its fi
 | VRECT at -10 dBm delivered, 11 kOhm | at least 0.56 V | 0.707 V | ss_cold | 0.707 to 0.806 V | extracted core |
 | stage-0 bias at its equilibrium, -10 dBm delivered, 11 kOhm (printed) | | -0.576 V | ss_cold | -0.576 to -0.248 V | extracted core |
 | RF on to PG rising, -10 dBm available, 10 pF at 0.9 V, chip at its RF-off operating point (an endless wait) | at most 2 us | 0.375 us | tt | 0.339 to 0.375 us | extracted core |
-| the same with 10 pF ramped to 0.9 V in 1 us and held with RF off for 1, 3 or 10 ms, ff -40 C (resistors and capacitors low) and ss_cold (signoff/precharge.toml, project, open) | at most 2 us | no PG within 2.5 us, unmet | ff -40 C after every wait, ss_cold after 1 ms | 0.448 and 0.416 us at ss_cold after 3 and 10 ms | extracted core |
-| the same after 0.1 ms at tt and after 1 ms at ff_hot and ss 85 C (signoff/precharge.toml, project) | at most 2 us | 1.42 us | tt | 0.290 to 1.42 us | extracted core |
+| the same with 10 pF ramped to 0.9 V in 1 us and held with RF off for 1, 3 or 10 ms, ff -40 C (resistors and capacitors low) and ss_cold (signoff/precharge.toml, open) | at most 2 us | no PG within 2.5 us, unmet | ff -40 C after every wait, ss_cold after 1 ms | 0.448 and 0.416 us at ss_cold after 3 and 10 ms | extracted core |
+| the same after 0.1 ms at tt and after 1 ms at ff_hot and ss 85 C (signoff/precharge.toml) | at most 2 us | 1.42 us | tt | 0.290 to 1.42 us | extracted core |
 | rising trip, 10 V/ms ramp, no RF | 1.00 to 1.50 V | 1.147 V | ff_hot | 1.147 to 1.296 V | extracted detector |
 | hysteresis, 10 V/ms ramp, no RF | 80 to 300 mV | 165 mV | ss_cold | 165 to 172 mV | extracted detector |
 | rising trip, 10 V/ms ramp, no RF, 30 mismatch samples a corner | 1.00 to 1.50 V | 1.122 V | ff_hot | 1.122 to 1.332 V | extracted detector |
@@ -144,7 +144,7 @@ Every command is a make target, run from the project root.
 | configuration | kind | holds |
 |---|---|---|
 | signoff/harvester.toml | models | every locked row, on the whole circuit with both drawn cells extracted, the model, test mode and the sequencer's command testbenches, project rows (the sensitivity and the efficiency goal among them), and the planted faults of the detector, stage 2, the stage-0 park path, the start kick and the sequencer |
-| signoff/precharge.toml | models | RF on to PG after the tester's 1 us precharge to 0.9 V and a wait with RF off (benches/pgwait.tcl), at tt, ss_cold, ff_hot, ff -40 C with resistors and capacitors low and ss 85 C, as project rows |
+| signoff/precharge.toml | models | RF on to PG after the tester's 1 us precharge to 0.9 V and a wait with RF off (benches/pgwait.tcl), at tt, ss_cold, ff_hot, ff -40 C with resistors and capacitors low and ss 85 C, as the specification's PG row |
 | signoff/crossings.toml | models | the short testbenches at ff -40 C, ss 85 C, sf -40 C and fs 85 C with VDDT at 1.6 V, the own currents at 1.45 V among them, as project rows, with the drawn cells from their extraction |
 | signoff/rectifier.toml | analog | the drawn rectifier: DRC, LVS, extraction, its efficiency alone, the stage-0 bias's settling from rest (stretch), and the missing-via fault |
 | signoff/detector.toml | analog | the drawn detector: DRC, LVS, extraction and its rising trip alone |
