@@ -5,6 +5,20 @@
 
 set seconds 0.0
 set runs {}
+set benches [file dirname [file normalize [info script]]]
+
+# the whole text of a file
+proc file_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a testbench of benches/ as its lines, without its title line
+proc bench_lines {file} {
+    return [lrange [split [file_text [file join $::benches $file]] \n] 1 end]
+}
 
 # the ngspice runs' times, summed in ngspice's own form so that benches/cputime.tcl counts them
 proc log_total {} {
@@ -44,11 +58,8 @@ proc ngspice {name text} {
     if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
         fail "ngspice on $deck failed: $message (log $log)"
     }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
     set total ""
-    foreach line $lines {
+    foreach line [split [file_text $log] \n] {
         regexp {^Total elapsed time \(seconds\) = ([0-9.]+)} $line -> total
     }
     if {$total eq ""} {

@@ -14,7 +14,6 @@ source [file join [file dirname [info script]] command.tcl]
 set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
-set root [pwd]
 set params {}
 foreach name {pav_dbm cstore vstart wait} {
     lappend params ".param $name=[setting SIGNOFF_[string toupper $name]]"
@@ -24,24 +23,13 @@ if {![string is double -strict $wait] || $wait <= 0} {
     fail "SIGNOFF_WAIT=$wait is not a wait in seconds"
 }
 
-# a testbench of benches/ without its title line
-proc bench_text {file} {
-    global root
-    set channel [open [file join $root benches $file]]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    return [join $lines \n]
-}
-
 # a deck on signoff's header and netlist and the run's parameters, run by benches/command.tcl in
 # the run folder, where wrnodev writes; the testbenches' includes are found on ngspice's source
 # path, which signoff sets to the project's root. its log must hold no error
 proc run {name text} {
     global header netlist params
     set log [ngspice $name "$name, as run by benches/pgwait.tcl\n.include $header\n.include $netlist\n[join $params \n]\n$text"]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [file_text $log]
     if {[regexp -line {^\s*(Error|ERROR|Fatal|FATAL).*$|.*simulation\(s\) aborted.*|.*Timestep too small.*} $text line]} {
         fail "$log: $line"
     }
@@ -49,18 +37,15 @@ proc run {name text} {
 }
 
 cd $folder
-run precharge [bench_text precharge.sp]
+run precharge [join [bench_lines precharge.sp] \n]
 
 # the chip's nodes: everything inside the harvester and its pins on the storage side
 set written [file join $folder precharge.ic]
 if {![file exists $written]} {
     fail "precharge.sp wrote no $written"
 }
-set channel [open $written]
-set lines [split [read $channel] \n]
-close $channel
 set kept {}
-foreach line $lines {
+foreach line [split [file_text $written] \n] {
     if {[regexp {^\.ic v\((xdut\.\S+|vstore|vout|pg|pgt)\) = \S+$} $line]} {
         lappend kept $line
     }
@@ -79,7 +64,7 @@ set channel [open $carried w]
 puts $channel [join $kept \n]
 close $channel
 
-set log [run pgtime "[bench_text pgtime.sp]\n.include $carried"]
+set log [run pgtime "[join [bench_lines pgtime.sp] \n]\n.include $carried"]
 log_total
 
 puts "wait_ms = [expr {$wait * 1e3}]"
@@ -90,7 +75,7 @@ foreach name {bias_on_v v1_on_v pg_on_v} {
     }
     puts "$name = $value"
 }
-if {[catch {exec tclsh [file join $root benches measure.tcl] pgtime t_on=0.2e-6 \
+if {[catch {exec tclsh [file join $benches measure.tcl] pgtime t_on=0.2e-6 \
         file=[file join $folder pgtime.dat]} measured]} {
     fail $measured
 }

@@ -28,12 +28,8 @@ proc transistor_header {title} {
 # a testbench of benches/ without its title line, control block and end, less the lines that
 # match a pattern, so that a deck here runs that testbench's own circuit and stimulus
 proc bench_body {file {drop {}}} {
-    global root
-    set channel [open [file join $root benches $file]]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
     set body {}
-    foreach line $lines {
+    foreach line [bench_lines $file] {
         if {[regexp {^\.(control|end)\s*$} $line]} {
             break
         }
@@ -48,10 +44,7 @@ proc bench_body {file {drop {}}} {
 # the start of the stage-0 gates at which the search of benches/bias_search.spice found their drift
 # to change sign
 proc bias_start {log} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^bias_start_v = (\S+)$} $text -> start] || ![fit::finite $start]} {
+    if {![regexp -line {^bias_start_v = (\S+)$} [file_text $log] -> start] || ![fit::finite $start]} {
         fail "$log gives no bias_start_v"
     }
     return $start
