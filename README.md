@@ -76,36 +76,36 @@ The datasheet is doc/datasheet.rst, with its curves drawn by doc/plots.tcl (`mak
 
 ### Simulation time
 
-From the clean-clone run of `.ci/run` on commit b3ceb23, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model, coldstart and pgwait testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The whole `.ci/run` took 26.3 minutes of wall time and 103.1 CPU-minutes (user and system time); the signoff runs took 1527 s and logged 99.0 simulation minutes. The longest run is coldstart under the stage-2 fault, 5.7 minutes over eleven ngspice runs. This machine ran every testbench in about half the time that the clean-clone run on ea3166e logged (206.8 CPU-minutes then), so these minutes do not show what a slower CI host takes. The figures of the tables above are from the run on 8f7d58e; b3ceb23 changed only how benches/pgwait.tcl calls ngspice.
+From the clean-clone run of `.ci/run` on commit bf62033, on 8 cores with each ngspice run on one thread. ngspice here prints a run's elapsed time for `rusage totalcputime`, which equals its CPU time with no more runs than cores. The model, coldstart and pgwait testbenches sum the times of their own ngspice runs, and the sequencer's flow, which runs no ngspice, is timed from its run folder. The whole `.ci/run` took 26.2 minutes of wall time and 109.2 CPU-minutes (user and system time); the signoff runs took 1521 s and logged 104.9 simulation minutes. The longest run is coldstart under the stage-2 fault, 5.7 minutes over eleven ngspice runs. This machine ran every testbench in about half the time that the clean-clone run on ea3166e logged (206.8 CPU-minutes then), so these minutes do not show what a slower CI host takes. The figures of the tables above are from the run on 8f7d58e; every figure of every configuration's report in the run on bf62033 equals them, and the commits between changed the documents and how the command testbenches read their files.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| harvester | limit | 6 | 12.4 |
-| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 11.7 |
-| harvester | pce (power and bias searches) | 5 | 11.4 |
-| harvester | harvest | 4 | 9.7 |
-| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 8.7 |
-| harvester | trip (30 mismatch samples a corner) | 93 | 4.2 |
-| harvester | coldstart (fit at tt and the model's record) | 1 | 4.0 |
-| harvester | testmode | 3 | 2.4 |
-| harvester | seqflow (OpenROAD flow and timing, from its run folder) | 1 | 1.9 |
-| harvester | iq (with the carrier-stop case) | 3 | 1.0 |
-| harvester | pgtime (the record stops once PG has risen) | 3 | 0.8 |
+| harvester | model (compared point with its search, fit, no-load comparison; one run a corner) | 3 | 14.1 |
+| harvester | pce (power and bias searches) | 5 | 12.7 |
+| harvester | limit | 6 | 12.3 |
+| harvester | harvest | 4 | 11.7 |
+| harvester | sens (trip ramp, then power and bias searches with VSTORE held) | 3 | 9.1 |
+| harvester | trip (30 mismatch samples a corner) | 93 | 5.0 |
+| harvester | coldstart (fit at tt and the model's record) | 1 | 4.9 |
+| harvester | testmode | 3 | 3.2 |
+| harvester | seqflow (OpenROAD flow and timing, from its run folder) | 1 | 2.0 |
+| harvester | iq (with the carrier-stop case) | 3 | 1.1 |
+| harvester | pgtime (the record stops once PG has risen) | 3 | 0.9 |
 | harvester | startup, switch, limloop | 15 | 0.3 |
 | harvester | seqbench, seqreset | 2 | 0.0 |
 | harvester | coldstart under the stage-2 fault | 1 | 5.7 |
-| harvester | pgtime under the start-kick fault | 3 | 2.0 |
+| harvester | pgtime under the start-kick fault | 3 | 1.9 |
 | harvester | iq under the park fault | 3 | 1.1 |
 | harvester | trip under the detector fault | 3 | 0.3 |
 | harvester | make sim BENCH=trip CORNER=ss TEMP=-40, the first command | 1 | 0.1 |
-| precharge | pgwait (the wait, then the carrier by .ic) | 9 | 9.8 |
-| crossings | trip (10 mismatch samples a crossing) | 40 | 2.1 |
-| crossings | iq, startup, switch, limloop | 20 | 2.2 |
-| crossings | pgtime | 2 | 1.1 |
-| rectifier | bias_settle (bias search, then up to 11 us from rest; tt only) | 1 | 5.7 |
-| rectifier | pce_rectifier | 3 | 2.3 |
-| detector | trip_detector | 3 | 0.1 |
-| total, rows rounded (99.0 logged and 1.9 for the flow) | | 231 | 100.9 |
+| precharge | pgwait (the wait, then the carrier by .ic) | 9 | 8.8 |
+| crossings | trip (10 mismatch samples a crossing) | 40 | 2.2 |
+| crossings | iq, startup, switch, limloop | 20 | 1.7 |
+| crossings | pgtime | 2 | 0.9 |
+| rectifier | bias_settle (bias search, then up to 11 us from rest; tt only) | 1 | 4.8 |
+| rectifier | pce_rectifier | 3 | 2.2 |
+| detector | trip_detector | 3 | 0.0 |
+| total, rows rounded (104.9 logged and 2.0 for the flow) | | 231 | 107.0 |
 
 ## Blocks
 
@@ -182,7 +182,7 @@ A capture needs two equal synchronised samples, so a one-clock glitch is ignored
 | detailed-route violations | 0 | 0 |
 | logic cells, fill and tap cells excluded | | 232 cells, 3298 um2 |
 
-These figures are from the clean-clone CI runs above. The testbenches take about a second, and the flow took 4.1 to 4.7 minutes on the one core that signoff gives a run. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
+These figures are from the clean-clone CI runs above. The testbenches take about a second, and the flow took 2.0 minutes on the one core that signoff gives a run in the run on bf62033, and 4.1 to 4.7 minutes in the earlier runs on the slower machine. `make seq` runs the three outside signoff. The planted fault, a rising capture on the falling PGT edge, fails 19 of the 22 cases.
 
 ## Tools
 
